@@ -1,0 +1,57 @@
+# goukev build, demo and checks
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+CELLS := csa shaper comparator trimdac bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp
+# every sign-off configuration, without the locked limits they include
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist demo test check signoff clean
+all: $(BUILT)
+
+netlist: $(NETLISTS)
+
+# xschem wants $HOME/.xschem, and many runs started in one second need the undo buffer in memory.
+# It exits non-zero after writing a good netlist, so the netlist's closing line is the test.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	@rm -f $@
+	-HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@grep -q '^\.end$$' $@ || { echo "xschem wrote no whole netlist for $<"; exit 1; }
+
+# run-time copy of the kit's standard-cell netlist for the channel's buffers
+build/kit/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+	@mkdir -p build/kit
+	cp $< $@
+
+# trim search for ngspice's d_cosim (Icarus)
+build/cosim/trim_search.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+# MAIN JOB: the whole channel at the typical corner, trimmed by its logic, counting a noisy pulse train
+demo: $(BUILT)
+	signoff sim signoff/goukev.toml channel --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(BUILT)
+	@set -e; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config; \
+	  echo "sign-off wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done
+	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

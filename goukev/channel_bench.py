@@ -1,0 +1,101 @@
+"""Channel bench: power-on reset, trim by the co-simulated search, then a noisy pulse train.
+
+The levels come from runs of the same corner at code 10000 (the co-simulation can run once in an
+ngspice process, so they are separate runs): the idle baseline and its rms noise, the rising trip
+point of code 10000 and the 4,000 e- peak. The search then runs against VTHR 1/2 LSB past that
+trip point, VTHR moves 4,000 e- below it, and six pulses arrive with seeded noise on VTHR equal to
+the .noise rms at the shaper output."""
+import os
+from pathlib import Path
+
+import numpy as np
+
+from goukev.channel import BITS, WINDOW_S, code_at, decisions
+from goukev.cosim import NOISE, Runner, code_bits, command, nominal_levels
+from goukev.counting import count_errors
+from goukev.runlog import BenchError, figure
+from goukev.trimcheck import trim_errors
+from goukev.waves import read_columns, rising_edges
+
+PULSES = [(10e-6, 6000), (13e-6, 2000), (16e-6, 20000), (19e-6, 1000), (22e-6, 36000), (26e-6, 8000)]
+THRESHOLD_E = 4000
+COUNT_FROM_S = 9.5e-6
+SAMPLE_S = 1e-9
+FILTER_S = 10e-9
+
+MAIN = """goukev channel: power-on reset, co-simulated trim, noisy pulse train
+{header}
+{fixture}
+* VTHR: far below for the operating point, the search level from 0.3 us, the count level from 9 us;
+* seeded gaussian noise in 1 ns steps from 9.5 us
+vthrlevel thr_level 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr_trim} 9u {vthr_trim} 9.01u {vthr_count})
+vnoise noise_raw 0 dc 0 trrandom(2 1n 0 {sigma} 0)
+bthr thr_src 0 v = v(thr_level) + (time > 9.5u ? v(noise_raw) : 0)
+* power-on reset of the analog chain, 0.1 to 1.1 us
+vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
+vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+vrstn rstn 0 pwl(0 0 1.5u 0 1.5005u {vdd})
+vstart start 0 pwl(0 0 2u 0 2.0005u {vdd} 2.04u {vdd} 2.0405u 0)
+aadc [clk rstn start hit] [d_clk d_rstn d_start d_hit] to_logic
+.model to_logic adc_bridge(in_low={low} in_high={high} rise_delay=0.1n fall_delay=0.1n)
+alogic [d_clk d_rstn d_start d_hit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] search
+.model search d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/trim_search.vvp"]
+adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] [t4_src t3_src t2_src t1_src t0_src done sampling] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n)
+""" + "".join(f"rt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5)) + """
+.control
+save v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
+tran 0.5n 29u 0 2n
+wrdata channel.txt v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
+echo "main done 1"
+.endc
+.end
+"""
+
+
+def sensor_line():
+    slots = " ".join(f"q{index} = {charge} t{index} = {start:.3g}".replace(" = ", "=")
+                     for index, (start, charge) in enumerate(PULSES, start=1))
+    return f"xsensor in 0 sensor ileak=0 {slots}"
+
+
+def noise_sigma(noise_v):
+    """trrandom sigma that leaves noise_v rms after the 10 ns VTHR filter (held 1 ns samples)."""
+    return noise_v / np.sqrt(np.tanh(SAMPLE_S / (2 * FILTER_S)))
+
+
+def measure(root):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    runner = Runner(folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+
+    vthr_trim, vthr_count = nominal_levels(runner)
+    noise_v = runner.run(NOISE, "quiet", vthr=0.2, **code_bits(16))[0]["noise_v"]
+    figure("vthr_trim_v", vthr_trim)
+    figure("vthr_count_v", vthr_count)
+    figure("noise_mv", 1e3 * noise_v)
+
+    edits = [("xsensor in 0 sensor ileak=0 q1=0 t1=0.5u", sensor_line()),
+             ("rrst rst 0 1k", "rrst rst_src rst 1k")]
+    runner.run(MAIN, "main", edits=edits, vthr_trim=vthr_trim, vthr_count=vthr_count,
+               sigma=noise_sigma(noise_v))
+
+    wave = read_columns(folder / "channel.txt", ["hit"] + BITS + ["done", "sampling"])
+    if wave["done"][-1] < vdd / 2:
+        raise BenchError("the trim search never finished")
+    trials = decisions(wave, vdd)
+    if len(trials) != 5:
+        raise BenchError(f"expected five trim decisions, saw {len(trials)}")
+    final = code_at(wave, len(wave["time"]) - 1, vdd)
+    trim = trim_errors(trials, final)
+    after = wave["time"] >= COUNT_FROM_S
+    edges = rising_edges(wave["time"][after], wave["hit"][after], 0.3 * vdd, 0.7 * vdd)
+    counting = count_errors(edges, [(start, charge > THRESHOLD_E) for start, charge in PULSES], WINDOW_S)
+    figure("trim_code", final)
+    figure("trim_errors", trim)
+    figure("count_errors", counting)
+    figure("errors", trim + counting)
+
+
+if __name__ == "__main__":
+    command(measure, "channel")

@@ -1,0 +1,190 @@
+"""ngspice runs of the whole channel for the command benches (trim, channel): fixture, decks, runner."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from goukev.runlog import BenchError, check_operating_point, records
+
+HALF_LSB_V = 0.36e-3
+THRESHOLD_E = 4000
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+FIXTURE = """
+.include {root}/spice/sensor.spice
+.include {root}/spice/channel.spice
+.options method=gear reltol=1e-5
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+vrefcsa ref_csa_src 0 dc 0.40 ac 1
+rrefcsa ref_csa_src vref_csa 10k
+crefcsa vref_csa 0 1p
+vrefsh ref_sh_src 0 0.75
+rrefsh ref_sh_src vref_sh 10k
+crefsh vref_sh 0 1p
+rthr thr_src vthr 10k
+cthr vthr 0 1p
+rrst rst 0 1k
+xsensor in 0 sensor ileak=0 q1={charge} t1=0.5u
+xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel
+chit hit 0 10f
+"""
+
+STATIC_CODE = """
+vthr thr_src 0 {vthr_source}
+""" + "".join(f"vt{bit} t{bit}_src 0 {{bit{bit}}}\nrt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5))
+
+OPERATING = """goukev channel run: idle baseline
+{header}
+{fixture}
+{static}
+.control
+op
+let baseline = v(xch.sh_out)
+echo "idle baseline_v $&baseline"
+.endc
+.end
+"""
+
+RAMP = """goukev channel run: rising trip point of a code
+{header}
+{fixture}
+{static}
+.control
+save v(vthr) v(hit) v(vdd)
+tran 1n 4.6u 0 5n
+meas tran supply find v(vdd) at=0.4u
+meas tran trip find v(vthr) when v(hit)={half} rise=1
+echo "ramp trip_v $&trip vdd_v $&supply"
+.endc
+.end
+"""
+
+SEARCH = """goukev channel run: co-simulated trim search
+{header}
+{fixture}
+vthr thr_src 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr})
+vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+vrstn rstn 0 pwl(0 0 0.5u 0 0.5005u {vdd})
+vstart start 0 pwl(0 0 1u 0 1.0005u {vdd} 1.04u {vdd} 1.0405u 0)
+aadc [clk rstn start hit] [d_clk d_rstn d_start d_hit] to_logic
+.model to_logic adc_bridge(in_low={low} in_high={high} rise_delay=0.1n fall_delay=0.1n)
+alogic [d_clk d_rstn d_start d_hit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] search
+.model search d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/trim_search.vvp"]
+adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_done] [t4_src t3_src t2_src t1_src t0_src done] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n)
+""" + "".join(f"rt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5)) + """
+.control
+save v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done)
+tran 1n 7.5u 0 5n
+""" + "".join(f"meas tran level{bit} find v(t{bit}_src) at=7.4u\n" for bit in range(5)) + """meas tran finished find v(done) at=7.4u
+echo "search t4_v $&level4 t3_v $&level3 t2_v $&level2 t1_v $&level1 t0_v $&level0 done_v $&finished"
+.endc
+.end
+"""
+
+NOISE = """goukev channel run: output noise at rest
+{header}
+{fixture}
+{static}
+.control
+op
+noise v(xch.sh_out) vrefcsa dec 20 100 10g
+setplot noise2
+let total = onoise_total
+echo "quiet noise_v $&total"
+.endc
+.end
+"""
+
+TRIAL = """goukev channel run: threshold trial
+{header}
+{fixture}
+{static}
+.control
+save v(xch.sh_out) v(hit) v(vdd)
+tran 0.1n 0.75u 0 1n
+meas tran base find v(xch.sh_out) at=0.45u
+meas tran low min v(xch.sh_out) from=0.5u to=0.75u
+meas tran hmax max v(hit) from=0.5u to=0.75u
+meas tran supply find v(vdd) at=0.45u
+echo "trial peak_v $&base hmax_v $&hmax vdd_v $&supply low_v $&low"
+.endc
+.end
+"""
+
+
+class Runner:
+    """ngspice runs in the sample's folder, one thread each."""
+
+    def __init__(self, folder, root, header, netlist, vdd):
+        self.folder, self.root, self.vdd = Path(folder), Path(root), vdd
+        self.header = f".include {header}\n.include {netlist}"
+        self.count = 0
+        spiceinit = f"set num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath {self.root} )\n" + "".join(
+            f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
+        (self.folder / ".spiceinit").write_text(spiceinit)
+
+    def run(self, template, tag, **values):
+        self.count += 1
+        deck = self.folder / f"trim_{self.count:02d}.sp"
+        fixture = FIXTURE.format(root=self.root, vdd=self.vdd, charge=values.pop("charge", 0))
+        for old, new in values.pop("edits", []):
+            if old not in fixture:
+                raise BenchError(f"the fixture has no line '{old}'")
+            fixture = fixture.replace(old, new)
+        # VTHR starts far below the baseline: near its threshold the comparator has no single operating point
+        source = values.pop("vthr_source", f"pwl(0 0.2 0.2u 0.2 0.3u {values.get('vthr', 0.2)})")
+        levels = {f"bit{bit}": self.vdd * values.get(f"bit{bit}", 0) for bit in range(5)}
+        static = STATIC_CODE.format(vthr_source=source, **levels)
+        deck.write_text(template.format(header=self.header, fixture=fixture, static=static, root=self.root,
+                                        vdd=self.vdd, half=self.vdd / 2, low=0.3 * self.vdd, high=0.7 * self.vdd, **values))
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        deck.with_suffix(".log").write_text(log)
+        if result.returncode != 0 or re.search(r"^Error|fatal", log, re.M):
+            raise BenchError(f"{deck.name} failed; see {deck.with_suffix('.log').name}")
+        check_operating_point(log)
+        rows = records(log, tag)
+        if not rows:
+            raise BenchError(f"{deck.name} printed no '{tag}' line")
+        return rows
+
+
+def code_bits(code):
+    return {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def nominal_levels(runner):
+    """VTHR for the search (1/2 LSB past the rising trip point of code 10000) and for 4,000 e-."""
+    baseline = runner.run(OPERATING, "idle", vthr=0.2, **code_bits(16))[0]["baseline_v"]
+    ramp = f"pwl(0 0.2 0.2u 0.2 0.5u {baseline - 0.01} 4.5u {baseline + 0.01})"
+    trip = runner.run(RAMP, "ramp", vthr_source=ramp, **code_bits(16))[0]["trip_v"]
+    trial = runner.run(TRIAL, "trial", vthr=0.2, charge=THRESHOLD_E, **code_bits(16))[0]
+    peak = trial["peak_v"] - trial["low_v"]
+    if not baseline - 0.01 < trip < baseline + 0.01 or peak <= 0:
+        raise BenchError(f"nominal levels out of reach: baseline {baseline} V, trip {trip} V, peak {peak} V")
+    return trip + HALF_LSB_V, trip - peak
+
+
+
+
+def nominal_header(header, folder):
+    """The sample's header with every mismatch library swapped for its plain corner."""
+    text = Path(header).read_text()
+    plain = folder / "nominal_header.spice"
+    plain.write_text(re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text, flags=re.M))
+    return plain
+
+
+def command(measure, name):
+    """Run a command bench from the project's root; any failure exits non-zero with its reason."""
+    try:
+        measure(Path.cwd())
+    except KeyError as error:
+        print(f"{name} bench failed: {error} is not set", file=sys.stderr)
+        sys.exit(1)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

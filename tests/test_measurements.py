@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from goukev.counting import count_errors
+from goukev.gain import slope_uv_per_ke
+from goukev.leakage import largest_shift_e, thresholds_by_leakage
+from goukev.linearity import inl_pct
+from goukev.noise import enc_e
+from goukev.recovery import reading_error_pct, residual_pct
+from goukev.runlog import BenchError, check_operating_point, records
+from goukev.settle import settle_time
+from goukev.threshold import bisect, threshold_from_trials
+from goukev.trimcheck import trim_errors
+from goukev.waves import rising_edges
+
+
+# INL
+def test_inl_of_a_straight_line_is_zero():
+    charges = np.geomspace(500, 36000, 20)
+    assert inl_pct(charges, 12e-6 * charges + 1e-3) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_of_a_bent_middle_point():
+    # fit through (0,0) (1,1+d) (2,2): residuals -d/3, 2d/3, -d/3; full scale 2
+    assert inl_pct([0, 1, 2], [1e-9, 1.03, 2]) == pytest.approx(100 * 0.02 / 2, rel=1e-3)
+
+
+def test_inl_refers_to_the_largest_charge_whatever_the_order():
+    assert inl_pct([2, 1, 0], [2, 1.03, 1e-9]) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("charges, peaks", [([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 2, 3], [1, -2, 3])])
+def test_inl_refuses_short_or_garbled_input(charges, peaks):
+    with pytest.raises(BenchError):
+        inl_pct(charges, peaks)
+
+
+# ENC
+def test_enc_is_noise_over_gain_per_electron():
+    assert enc_e(1.2e-3, 12e-3, 1000) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("noise, peak", [(0, 12e-3), (1e-3, -12e-3)])
+def test_enc_refuses_a_silent_or_inverted_input(noise, peak):
+    with pytest.raises(BenchError):
+        enc_e(noise, peak, 1000)
+
+
+# GAIN
+def test_slope_in_microvolts_per_thousand_electrons():
+    assert slope_uv_per_ke(5000, 60e-3, 30000, 360e-3) == pytest.approx(12000)
+
+
+def test_slope_refuses_swapped_charges_and_a_falling_peak():
+    with pytest.raises(BenchError):
+        slope_uv_per_ke(30000, 360e-3, 5000, 60e-3)
+    with pytest.raises(BenchError):
+        slope_uv_per_ke(5000, 360e-3, 30000, 60e-3)
+
+
+# THRESHOLD
+def test_bisection_finds_a_known_threshold_within_tolerance():
+    trials = bisect(lambda charge: charge >= 4321, 2000, 8000)
+    found = threshold_from_trials(trials)
+    assert 4321 <= found <= 4326
+
+
+def test_threshold_takes_the_lowest_hit_in_any_order():
+    trials = [(4004, True), (2000, False), (8000, True), (4000, False), (4100, True)]
+    assert threshold_from_trials(trials) == 4004
+    assert threshold_from_trials(list(reversed(trials))) == 4004
+
+
+@pytest.mark.parametrize("trials", [
+    [(2000, False), (3000, False)],                  # no hit
+    [(2000, False), (8000, True)],                   # bracket too wide
+    [(4000, True), (4003, False), (8000, True)],     # a miss above a hit
+])
+def test_threshold_refuses_bad_trials(trials):
+    with pytest.raises(BenchError):
+        threshold_from_trials(trials)
+
+
+def test_bisection_refuses_a_missing_bracket():
+    with pytest.raises(BenchError):
+        bisect(lambda charge: True, 2000, 8000)
+    with pytest.raises(BenchError):
+        bisect(lambda charge: False, 2000, 8000)
+
+
+# LEAKAGE
+def test_largest_shift_either_way():
+    assert largest_shift_e({0.0: 4000, 1.0: 4050, 2.0: 3900}) == 100
+    assert largest_shift_e({0.0: 4000, 1.0: 3900, 2.0: 4050}) == 100
+
+
+def test_thresholds_group_by_leakage():
+    rows = [{"leak_na": leak, "q_e": q, "hit": hit} for leak, q, hit in
+            [(0, 3998, 0), (0, 4001, 1), (2, 4198, 0), (2, 4200, 1)]]
+    assert thresholds_by_leakage(rows) == {0: 4001, 2: 4200}
+
+
+def test_shift_needs_the_reference_without_leakage():
+    with pytest.raises(BenchError):
+        largest_shift_e({1.0: 4000, 2.0: 4100})
+
+
+# RECOVERY
+def test_residual_and_reading_in_percent():
+    assert residual_pct(0.4e-3, 0.4) == pytest.approx(0.1)
+    assert reading_error_pct(24e-3, 24.48e-3) == pytest.approx(2.0)
+    assert reading_error_pct(24e-3, 23.52e-3) == pytest.approx(2.0)
+
+
+def test_recovery_refuses_a_dead_pulse():
+    with pytest.raises(BenchError):
+        reading_error_pct(0, 1e-3)
+    with pytest.raises(BenchError):
+        residual_pct(1e-3, 0)
+
+
+# EDGES AND COUNTS
+def test_rising_edges_ignore_falling_ones():
+    time = np.arange(10.0)
+    signal = np.array([0, 0, 1.2, 1.2, 0, 0, 1.2, 0, 0, 0])
+    assert rising_edges(time, signal, 0.36, 0.84) == [2.0, 6.0]
+    assert rising_edges(time, 1.2 - signal, 0.36, 0.84) == [4.0, 7.0]
+
+
+def test_count_errors_for_misses_doubles_and_strays():
+    pulses = [(1.0, True), (4.0, False), (7.0, True)]
+    assert count_errors([1.1, 7.2], pulses, 2.0) == 0
+    assert count_errors([1.1], pulses, 2.0) == 1
+    assert count_errors([1.1, 1.5, 7.2], pulses, 2.0) == 1
+    assert count_errors([1.1, 4.2, 7.2], pulses, 2.0) == 1
+    assert count_errors([0.5, 1.1, 7.2], pulses, 2.0) == 1
+
+
+def test_count_refuses_unordered_pulses():
+    with pytest.raises(BenchError):
+        count_errors([], [(4.0, True), (1.0, True)], 2.0)
+
+
+# SETTLING
+def test_settle_time_is_the_last_exit_from_the_band():
+    time = np.arange(6.0)
+    assert settle_time(time, [False, True, False, True, True, True], 5.0) == 3.0
+    assert settle_time(time, [True] * 6, 5.0) == 0.0
+    assert settle_time(time, [True, True, True, True, True, False], 5.0) is None
+
+
+def test_settle_refuses_a_short_run():
+    with pytest.raises(BenchError):
+        settle_time(np.arange(3.0), [False, True, True], 5.0)
+
+
+# TRIM DECISIONS
+def test_a_consistent_search_has_no_error():
+    assert trim_errors([(16, True), (24, False), (20, False), (18, True), (19, False)], 18) == 0
+
+
+def test_a_swapped_keep_rule_is_caught():
+    # the search cleared a bit it should have kept and ended at 0
+    assert trim_errors([(16, True), (8, True), (4, True), (2, True), (1, True)], 0) >= 1
+
+
+def test_inconsistent_decisions_and_range_ends_are_errors():
+    assert trim_errors([(16, True), (24, False), (20, True), (22, False), (21, False)], 20) == 0
+    assert trim_errors([(16, False), (8, True), (12, True), (14, True), (15, True)], 15) == 0
+    assert trim_errors([(16, False), (8, True), (12, True), (14, True), (15, True)], 14) == 1
+    assert trim_errors([(16, True), (24, True), (28, True), (30, True), (31, True)], 31) == 1
+
+
+# RUN LOG
+def test_records_read_tagged_lines_and_refuse_garbled_ones():
+    assert records("point q_e 500 peak_v 6e-3\nother 1\n", "point") == [{"q_e": 500.0, "peak_v": 6e-3}]
+    with pytest.raises(BenchError):
+        records("point q_e 500 peak_v\n", "point")
+    with pytest.raises(BenchError):
+        records("point q_e five\n", "point")
+
+
+def test_a_transient_operating_point_is_refused():
+    check_operating_point("Doing analysis at TEMP = 27\n")
+    with pytest.raises(BenchError):
+        check_operating_point("Note: Transient op started\n")

@@ -1,0 +1,90 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from goukev.channel import decisions
+from goukev.runlog import BenchError
+from goukev.waves import read_columns
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def post(module, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", f"goukev.{module}"], env=environment, capture_output=True, text=True)
+
+
+def test_linearity_post_prints_the_figure(tmp_path):
+    charges = np.geomspace(500, 36000, 20)
+    lines = [f"point q_e {charge:.0f} peak_v {12e-6 * charge:.6e}" for charge in charges]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    result = post("linearity", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "inl_pct = " in result.stdout
+
+
+@pytest.mark.parametrize("module", ["linearity", "noise", "gain", "leakage", "recovery", "count", "settle", "runlog"])
+def test_every_post_fails_without_its_log(tmp_path, module):
+    result = post(module, tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+
+
+def test_a_post_fails_on_a_transient_operating_point(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\npoint q_e 500 peak_v 6e-3\n")
+    result = post("linearity", tmp_path)
+    assert result.returncode != 0
+    assert "transient" in result.stderr
+
+
+def test_a_post_fails_on_a_short_record(tmp_path):
+    (tmp_path / "run.log").write_text("point q_e 500 peak_v 6e-3\n")
+    assert post("linearity", tmp_path).returncode != 0
+
+
+def test_noise_post_needs_the_leakage_to_be_heard(tmp_path):
+    (tmp_path / "run.log").write_text("noise leak_na 0 noise_v 1.2e-3\nnoise leak_na 1 noise_v 1.1e-3\ngain q_e 1000 peak_v 12e-3\n")
+    result = post("noise", tmp_path)
+    assert result.returncode != 0
+    assert "not above" in result.stderr
+
+
+def test_wave_files_must_have_their_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1 1 1 2\n")
+    assert list(read_columns(path, ["a", "b"])) == ["time", "a", "b"]
+    with pytest.raises(BenchError):
+        read_columns(path, ["a"])
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(BenchError):
+        read_columns(path, ["a", "b"])
+
+
+def square(time, windows):
+    return np.array([1.2 if any(start <= moment < end for start, end in windows) else 0.0 for moment in time])
+
+
+def test_decisions_read_code_and_hit_in_each_window():
+    time = np.arange(0, 10, 0.1)
+    wave = {"time": time, "sampling": square(time, [(1, 2), (5, 6)]), "hit": square(time, [(0.5, 3)]),
+            "t4": square(time, [(0, 10)]), "t3": square(time, [(4, 10)]), "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
+    assert decisions(wave, 1.2) == [(16, True), (24, False)]
+
+
+def test_decisions_refuse_a_hit_that_changes_inside_its_window():
+    time = np.arange(0, 10, 0.1)
+    wave = {"time": time, "sampling": square(time, [(1, 2)]), "hit": square(time, [(1.5, 3)]),
+            "t4": 0 * time, "t3": 0 * time, "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
+    with pytest.raises(BenchError):
+        decisions(wave, 1.2)
+
+
+def test_the_plain_check_passes_a_clean_log_and_refuses_a_transient_op(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\npower_uw = 30\n")
+    assert post("runlog", tmp_path).returncode == 0
+    (tmp_path / "run.log").write_text("Note: Transient op started\npower_uw = 30\n")
+    assert post("runlog", tmp_path).returncode != 0
