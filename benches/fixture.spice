@@ -1,5 +1,5 @@
 * Bench fixture of the channel: supply, bench current, references through 10 kOhm with 1 pF,
-* VTHR far below the baseline for the operating point and at its level from 0.3 us,
+* VTHR far below the baseline for the operating point and at its level from 0.15 us,
 * static trim code through 1 kOhm, RST low, sensor and channel. The deck sets the .params.
 
 .include spice/sensor.spice
@@ -14,7 +14,7 @@ crefcsa vref_csa 0 1p
 vrefsh ref_sh_src 0 {vref_sh}
 rrefsh ref_sh_src vref_sh 10k
 crefsh vref_sh 0 1p
-vthr thr_src 0 pwl(0 {vthr_idle} 0.2u {vthr_idle} 0.3u {vthr})
+vthr thr_src 0 pwl(0 {vthr_idle} 0.1u {vthr_idle} 0.15u {vthr})
 rthr thr_src vthr 10k
 cthr vthr 0 1p
 

@@ -8,11 +8,11 @@ goukev leakage: move of the 4,000 e- threshold as leakage goes from 0 to 2 nA, f
 .control
 save v(xch.sh_out) v(hit) v(vdd)
 alterparam q1 = 4000
-alterparam tq1 = 0.5u
+alterparam tq1 = 0.25u
 reset
-tran 0.1n 0.75u 0 0.5n
-meas tran base find v(xch.sh_out) at=0.45u
-meas tran low min v(xch.sh_out) from=0.5u to=0.75u
+tran 0.1n 0.5u 0 0.5n
+meas tran base find v(xch.sh_out) at=0.24u
+meas tran low min v(xch.sh_out) from=0.25u to=0.5u
 let level = low
 set vthr_v = "$&level"
 destroy all
@@ -36,9 +36,9 @@ foreach leak_na 0 1 2
     alterparam leak = $&leak_a
     alterparam q1 = $q
     reset
-    tran 0.1n 0.75u 0 1n
-    meas tran hmax max v(hit) from=0.5u to=0.75u
-    meas tran vsup find v(vdd) at=0.45u
+    tran 0.1n 0.5u 0 1n
+    meas tran hmax max v(hit) from=0.25u to=0.5u
+    meas tran vsup find v(vdd) at=0.24u
     let hit_flag = hmax gt 0.5 * vsup
     echo "trial leak_na $leak_na q_e $q hit $&hit_flag"
     if $step gt 2

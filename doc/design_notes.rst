@@ -26,9 +26,19 @@ Operating point at reltol 1e-5
    injector gate), the DC operating point of the csa, alone or in the channel, did not converge
    at ``reltol=1e-5`` with RST low; ngspice fell back to a transient operating point, which landed
    with OUT at the rail. It converged with RST high, and at ``reltol=1e-4 vntol=1e-4``.
-   Cause: a loop closed through a node of a few nS whose currents are at the 1 pA ``abstol``.
-   Fix: open, see the pending list; the threshold benches must keep reltol 1e-5 (DR5).
-   Run: dev op deck of the csa with the bias cell, tt.
+   Cause: a MOS channel at V_DS near zero on the high-impedance injector gate stalls Newton at
+   this tolerance; linear resistors in its place converged, MOS resistors above about 10 MOhm did not.
+   Fix: the filter resistor was replaced by a slow transconductance follower (KG follows KD into
+   CK, tau about 0.13 ms at tt); the csa alone now converges in all nine cases (three corners,
+   0, 1 and 2 nA) at reltol 1e-5. Run: dev op sweep of the csa with the bias cell.
+
+Channel operating point at ss_cold
+   Seen: the whole channel's operating point at reltol 1e-5 falls back to a transient one at
+   8 of 42 points of trim code and VTHR at ss_cold (and at 5 of 42 at tt, none at ff_hot), far
+   from the comparator's threshold where the answer is unique; one of 30 mismatch samples of the
+   gain bench failed the same way. Cause: not isolated; with the comparator and DAC removed the
+   failures remain, and gmin continuation jumps in the csa and shaper nodes. Fix: open, on the
+   pending list through the rows whose runs it stops. Run: dev op sweep of the channel.
 
 Bias
 ----
@@ -72,9 +82,18 @@ Rise slower than 2 ns
    budget. Fix: open. Run: dev fast-pulse deck, tt.
 
 Residual after full scale
-   Seen: -39 e- at tt and -68 e- at ff_hot at 3 us after 36,000 e-, against the 36 e- budget.
-   Cause: the filter's 0.17 ms time constant lets the injector gate move 154 uV (tt) during the
-   full-scale discharge. Fix: open. Run: dev pulse deck, tt and ff_hot.
+   Seen: -39 e- at tt and -68 e- at ff_hot at 3 us after 36,000 e-, against the 36 e- budget;
+   with the follower of the third pass, -45 e- at tt and -53 e- at ff_hot. Cause: the injector
+   gate moves 0.15 to 0.27 mV during the full-scale discharge (time constant 0.13 to 0.17 ms).
+   Fix: open. Run: dev pulse deck, tt and ff_hot.
+
+Follower offset and baseline drift after RST
+   Seen: the first follower (1u/10u) held KG 3.6 mV (tt) and 5 mV (ff_hot) above KD; the final
+   one, 0.28 / 0.36 / 1.75 mV (tt / ss_cold / ff_hot), but after RST falls the baseline then
+   drifts 0.9 to 1.4 mV over a millisecond at ss_cold and ff_hot (0.48 mV budget). Cause: the
+   diode-connected follower input works at half the V_DS of the other; the follower's own
+   offset shows once RST releases KG. Fix: follower inputs 0.15u/40u with MF2 2 % shorter; the
+   drift is open. Run: dev RST deck, three corners.
 
 Bias-line noise
    Seen: .noise gave 199 e- at tt with 141 e- from the bias lines. Cause: the bias cell's VBP and
@@ -104,14 +123,87 @@ Headroom at ss_cold
    1.08 V only 0.28 V remained above OUT for the fold source and cascode. Fix: VREF_SH 0.75 V and
    local cascode biases that leave the fold sources 0.14 to 0.17 V. Run: stability_shaper.
 
+Cascode current spread in the shaper
+   Seen: the shaper's cascode current spread 0.25 to 1.25 uA over corners. Cause: it was the
+   difference of a VBP-mirrored fold source and a VBN-mirrored tail, which track differently.
+   Fix: a local fold reference from VBN with replica devices: 0.44 to 0.48 uA. Run: dev op of the
+   shaper, three corners.
+
 DC gain and damping
    Seen: OTA gain 62 to 66 dB over the swing (64 dB budget, short by 2 dB at the top at ss_cold);
    2.4 dB of peaking closed-loop, which bends the pulse peak by 1.8 % of full scale. Cause:
    sg13_lv NMOS intrinsic gain of 21 to 49; phase margin of 55 deg at tt. Fix: open.
    Run: stability_shaper, dev step and peak decks.
 
+Comparator and trim DAC
+-----------------------
+
+Slow first comparator
+   Seen: 120 to 140 ns of delay at 5 mV overdrive in the first version (diode loads, a mirror
+   second stage and an inverter). Cause: the second stage's output had to fall 0.6 V on about
+   10 fF with 60 to 110 nA. Fix: loads that keep the preamp's gain of about 4 off the signal path,
+   an NMOS second stage and a level-restoring PMOS stage: 27 to 32 ns. Open against 20 ns.
+   Run: dev delay deck, tt.
+
+HIT never switched
+   Seen: the first two-stage cut never toggled HIT. Cause: the second stage's output can fall only
+   to its tail node, about 0.5 V, above the inverter's trip point. Fix: the M15/M16 stage, which
+   trips when the second stage's output is 0.3 V below VDD. Run: dev trip deck, tt.
+
+Narrow DAC units and hysteresis source
+   Seen: DAC units of 0.15 um width spread about 40 % over corners, and a 0.15u/5u hysteresis
+   source gave 62 / 90 / 120 nA (ss / tt / ff). Cause: narrow-width effects against the VBD
+   reference. Fix: DAC units 0.3u/46u (8.5 to 8.8 nA) and hysteresis 0.4u/14u (hysteresis 4.0 to
+   5.4 mV). Run: dev trim and trip decks, three corners.
+
+Operating point at code 00000
+   Seen: the channel's operating point failed with code 00000 and VTHR 0.2 or 0.5 V but converged
+   at 0.3 and 0.65 V; the co-simulated search drives 00000 at its start. Cause, in part: the
+   comparator's rhigh common-mode loads. Fix: PMOS diode loads with weaker cross-coupled devices
+   (ratio 0.6), which bound the preamp's swing and keep its loop gain below one; the remaining
+   failures are the channel's, above. Run: dev op sweep of the channel.
+
+Input capacitance and a double transition
+   Seen: 30 fF at the comparator input, which loads the shaper's single-stage OTA; at ff_hot on a
+   slow ramp HIT crossed mid-rail up, down and up within 0.4 ns. Cause: the 10 um^2 input devices
+   for offset, with Miller gain; the level-restoring stage's trip sits near the second stage's
+   balance at ff. Fix: open. Run: dev AC and ramp decks.
+
 Benches
 -------
+
+The co-simulated search runs once a process
+   Seen: the channel deck's second analysis stopped with "This VVP simulation has already run and
+   can not be reused". Cause: ngspice loads Icarus's simulation once in a process, and the deck's
+   operating point, .noise and level runs had used it. Fix: the channel bench became a command
+   bench, like the trim bench: its level runs hold the trim code static, and the co-simulated
+   search runs in its own ngspice process. Run: channel, tt.
+
+A comparator near its threshold has no single operating point
+   Seen: operating points failed when VTHR sat within tens of mV of the shaper's baseline, as the
+   count and trim benches first placed it. Cause: with hysteresis, two states exist near the
+   threshold. Fix: every bench starts with VTHR far below the baseline and moves it to its level
+   at 0.15 us, as a DAC would. Run: count and trim, tt.
+
+Bridges drive zero at the operating point
+   Seen: the co-simulated search's operating point saw code 00000 whatever the logic's reset
+   value. Cause: the dac_bridge outputs sit at their low level until the first digital event.
+   Fix: none in the bench; the channel must converge at 00000 (above). Run: trim, tt.
+
+Channel trimmed against levels from another state
+   Seen: the channel bench's search kept every bit and ended at 11111, a range error, although
+   the counts were right. Cause: its levels came from operating points with RST low, where the
+   shaper's stand-in DC path holds the baseline at 0.761 V, while after the bench's power-on reset
+   the baseline sits at 0.750 V and creeps back over milliseconds. Fix: the channel bench takes
+   its levels (baseline, 4,000 e- peak, rising trip point) after the same reset as its main run;
+   the creep itself stays open under the startup row. Run: channel, tt.
+
+Trim and channel runs too slow
+   Seen: one trim sample took 6 minutes (a 100 s search and 24 threshold trials of 10 s), and the
+   channel's main run took more than 15 minutes. Cause: long quiet lead-ins and a 50 MHz clock and
+   1 ns noise steps across the whole run. Fix: trials start at 0.25 us and end at 0.5 us; a sample
+   whose search ends at 10000 reuses that bisection; the clock stops after 450 cycles and the
+   noise steps are 5 ns. Run: trim and channel, tt.
 
 Operating-point check too broad
    Seen: every bench failed as "fell back to a transient operating point" although ngspice had

@@ -1,17 +1,18 @@
 """Channel bench: power-on reset, trim by the co-simulated search, then a noisy pulse train.
 
 The levels come from runs of the same corner at code 10000 (the co-simulation can run once in an
-ngspice process, so they are separate runs): the idle baseline and its rms noise, the rising trip
-point of code 10000 and the 4,000 e- peak. The search then runs against VTHR 1/2 LSB past that
-trip point, VTHR moves 4,000 e- below it, and six pulses arrive with seeded noise on VTHR equal to
-the .noise rms at the shaper output."""
+ngspice process, so they are separate runs), taken after the same power-on reset as the main run:
+the baseline and the 4,000 e- peak, the rising trip point of code 10000 as VTHR ramps across the
+baseline, and the rms noise at the shaper output from .noise. The search then runs against VTHR
+1/2 LSB past that trip point, VTHR moves 4,000 e- below it, and six pulses arrive with seeded noise
+on VTHR."""
 import os
 from pathlib import Path
 
 import numpy as np
 
 from goukev.channel import BITS, WINDOW_S, code_at, decisions
-from goukev.cosim import NOISE, Runner, code_bits, command, nominal_levels
+from goukev.cosim import HALF_LSB_V, NOISE, Runner, code_bits, command
 from goukev.counting import count_errors
 from goukev.runlog import BenchError, figure
 from goukev.trimcheck import trim_errors
@@ -20,20 +21,50 @@ from goukev.waves import read_columns, rising_edges
 PULSES = [(10e-6, 6000), (13e-6, 2000), (16e-6, 20000), (19e-6, 1000), (22e-6, 36000), (26e-6, 8000)]
 THRESHOLD_E = 4000
 COUNT_FROM_S = 9.5e-6
-SAMPLE_S = 1e-9
+SAMPLE_S = 5e-9
 FILTER_S = 10e-9
+
+RESET = "vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)\nrrst rst_src rst 1k"
+
+PEAK = """goukev channel: baseline and 4,000 e- peak after the power-on reset
+{header}
+{fixture}
+{static}
+.control
+save v(xch.sh_out) v(vdd)
+tran 0.5n 3.3u 0 5n
+meas tran base find v(xch.sh_out) at=2.95u
+meas tran low min v(xch.sh_out) from=3u to=3.3u
+echo "level base_v $&base low_v $&low"
+.endc
+.end
+"""
+
+RAMP = """goukev channel: rising trip point of code 10000 after the power-on reset
+{header}
+{fixture}
+{static}
+.control
+save v(vthr) v(hit)
+tran 1n 7.1u 0 5n
+meas tran trip find v(vthr) when v(hit)={half} rise=1
+echo "ramp trip_v $&trip"
+.endc
+.end
+"""
 
 MAIN = """goukev channel: power-on reset, co-simulated trim, noisy pulse train
 {header}
 {fixture}
 * VTHR: far below for the operating point, the search level from 0.3 us, the count level from 9 us;
-* seeded gaussian noise in 1 ns steps from 9.5 us
+* seeded gaussian noise in 5 ns steps from 9.5 us
 vthrlevel thr_level 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr_trim} 9u {vthr_trim} 9.01u {vthr_count})
-vnoise noise_raw 0 dc 0 trrandom(2 1n 0 {sigma} 0)
+vnoise noise_raw 0 dc 0 trrandom(2 5n 0 {sigma} 0)
 bthr thr_src 0 v = v(thr_level) + (time > 9.5u ? v(noise_raw) : 0)
 * power-on reset of the analog chain, 0.1 to 1.1 us
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
-vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
+* 50 MHz clock, 450 cycles: it stops once the search is done
+vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n 450)
 vrstn rstn 0 pwl(0 0 1.5u 0 1.5005u {vdd})
 vstart start 0 pwl(0 0 2u 0 2.0005u {vdd} 2.04u {vdd} 2.0405u 0)
 aadc [clk rstn start hit] [d_clk d_rstn d_start d_hit] to_logic
@@ -45,7 +76,7 @@ adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] [t4_src t3_src t2_src t1_src t
 """ + "".join(f"rt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5)) + """
 .control
 save v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
-tran 0.5n 29u 0 2n
+tran 0.5n 29u 0 5n
 wrdata channel.txt v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
 echo "main done 1"
 .endc
@@ -60,7 +91,7 @@ def sensor_line():
 
 
 def noise_sigma(noise_v):
-    """trrandom sigma that leaves noise_v rms after the 10 ns VTHR filter (held 1 ns samples)."""
+    """trrandom sigma that leaves noise_v rms after the 10 ns VTHR filter (held 5 ns samples)."""
     return noise_v / np.sqrt(np.tanh(SAMPLE_S / (2 * FILTER_S)))
 
 
@@ -69,14 +100,24 @@ def measure(root):
     vdd = float(os.environ["SIGNOFF_VDD"])
     runner = Runner(folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
 
-    vthr_trim, vthr_count = nominal_levels(runner)
+    reset = [("rrst rst 0 1k", RESET.format(vdd=vdd))]
+    # the sensor's third slot arrives at 3 us, after the reset
+    pulse = ("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", "xsensor in 0 sensor ileak=0 q1=0 t1=0.25u q3=4000")
+    level = runner.run(PEAK, "level", edits=reset + [pulse], vthr=0.2, **code_bits(16))[0]
+    baseline, peak = level["base_v"], level["base_v"] - level["low_v"]
+    ramp = f"pwl(0 0.2 2.9u 0.2 3u {baseline - 0.01} 7u {baseline + 0.01})"
+    trip = runner.run(RAMP, "ramp", edits=reset, vthr_source=ramp, **code_bits(16))[0]["trip_v"]
+    if not baseline - 0.01 < trip < baseline + 0.01 or peak <= 0:
+        raise BenchError(f"levels out of reach: baseline {baseline} V, trip {trip} V, peak {peak} V")
+    vthr_trim, vthr_count = trip + HALF_LSB_V, trip - peak
     noise_v = runner.run(NOISE, "quiet", vthr=0.2, **code_bits(16))[0]["noise_v"]
     figure("vthr_trim_v", vthr_trim)
     figure("vthr_count_v", vthr_count)
     figure("noise_mv", 1e3 * noise_v)
 
-    edits = [("xsensor in 0 sensor ileak=0 q1=0 t1=0.5u", sensor_line()),
+    edits = [("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", sensor_line()),
              ("rrst rst 0 1k", "rrst rst_src rst 1k")]
+    # the main deck brings its own reset source
     runner.run(MAIN, "main", edits=edits, vthr_trim=vthr_trim, vthr_count=vthr_count,
                sigma=noise_sigma(noise_v))
 

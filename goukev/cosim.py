@@ -26,7 +26,7 @@ crefsh vref_sh 0 1p
 rthr thr_src vthr 10k
 cthr vthr 0 1p
 rrst rst 0 1k
-xsensor in 0 sensor ileak=0 q1={charge} t1=0.5u
+xsensor in 0 sensor ileak=0 q1={charge} t1=0.25u
 xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel
 chit hit 0 10f
 """
@@ -104,12 +104,12 @@ TRIAL = """goukev channel run: threshold trial
 {static}
 .control
 save v(xch.sh_out) v(hit) v(vdd)
-tran 0.1n 0.75u 0 1n
-meas tran base find v(xch.sh_out) at=0.45u
-meas tran low min v(xch.sh_out) from=0.5u to=0.75u
-meas tran hmax max v(hit) from=0.5u to=0.75u
-meas tran supply find v(vdd) at=0.45u
-echo "trial peak_v $&base hmax_v $&hmax vdd_v $&supply low_v $&low"
+tran 0.1n 0.5u 0 1n
+meas tran base find v(xch.sh_out) at=0.24u
+meas tran low min v(xch.sh_out) from=0.25u to=0.5u
+meas tran hmax max v(hit) from=0.25u to=0.5u
+meas tran supply find v(vdd) at=0.24u
+echo "trial base_v $&base hmax_v $&hmax vdd_v $&supply low_v $&low"
 .endc
 .end
 """
@@ -128,14 +128,14 @@ class Runner:
 
     def run(self, template, tag, **values):
         self.count += 1
-        deck = self.folder / f"trim_{self.count:02d}.sp"
+        deck = self.folder / f"run_{self.count:02d}.sp"
         fixture = FIXTURE.format(root=self.root, vdd=self.vdd, charge=values.pop("charge", 0))
         for old, new in values.pop("edits", []):
             if old not in fixture:
                 raise BenchError(f"the fixture has no line '{old}'")
             fixture = fixture.replace(old, new)
         # VTHR starts far below the baseline: near its threshold the comparator has no single operating point
-        source = values.pop("vthr_source", f"pwl(0 0.2 0.2u 0.2 0.3u {values.get('vthr', 0.2)})")
+        source = values.pop("vthr_source", f"pwl(0 0.2 0.1u 0.2 0.15u {values.get('vthr', 0.2)})")
         levels = {f"bit{bit}": self.vdd * values.get(f"bit{bit}", 0) for bit in range(5)}
         static = STATIC_CODE.format(vthr_source=source, **levels)
         deck.write_text(template.format(header=self.header, fixture=fixture, static=static, root=self.root,
@@ -162,7 +162,7 @@ def nominal_levels(runner):
     ramp = f"pwl(0 0.2 0.2u 0.2 0.5u {baseline - 0.01} 4.5u {baseline + 0.01})"
     trip = runner.run(RAMP, "ramp", vthr_source=ramp, **code_bits(16))[0]["trip_v"]
     trial = runner.run(TRIAL, "trial", vthr=0.2, charge=THRESHOLD_E, **code_bits(16))[0]
-    peak = trial["peak_v"] - trial["low_v"]
+    peak = trial["base_v"] - trial["low_v"]
     if not baseline - 0.01 < trip < baseline + 0.01 or peak <= 0:
         raise BenchError(f"nominal levels out of reach: baseline {baseline} V, trip {trip} V, peak {peak} V")
     return trip + HALF_LSB_V, trip - peak

@@ -31,7 +31,9 @@ def measure(text):
         & (wave["hit"] < 0.3 * final["vdd_v"])
     settled = settle_time(wave["time"], inside, final["end_s"])
     if settled is None:
-        raise BenchError(f"not settled by the end of the run, {1e6 * wave['time'][-1]:.0f} us")
+        # the run's end is a lower bound, past the row's limit, so the row fails as it should
+        print(f"not settled by the end of the run: settle_us is a lower bound")
+        settled = wave["time"][-1]
     figure("settle_us", 1e6 * settled)
 
 

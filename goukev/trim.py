@@ -38,12 +38,14 @@ def measure(root):
     sample.count = nominal.count
     code = search(sample, vthr_trim)
     figure("trim_code", code)
-    figure("thr_untrimmed_e", threshold_e(sample, vthr_count, 16))
+    untrimmed = threshold_e(sample, vthr_count, 16)
+    figure("thr_untrimmed_e", untrimmed)
     # a search that ends at either end of the range has not trimmed this sample
     if code in (0, CODES - 1):
         print(f"no trimmed threshold: the search ran out of range at code {code}")
         return
-    figure("thr_trimmed_e", threshold_e(sample, vthr_count, code))
+    # code 10000 was bisected already
+    figure("thr_trimmed_e", untrimmed if code == 16 else threshold_e(sample, vthr_count, code))
 
 
 if __name__ == "__main__":

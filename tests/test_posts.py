@@ -88,3 +88,26 @@ def test_the_plain_check_passes_a_clean_log_and_refuses_a_transient_op(tmp_path)
     assert post("runlog", tmp_path).returncode == 0
     (tmp_path / "run.log").write_text("Note: Transient op started\npower_uw = 30\n")
     assert post("runlog", tmp_path).returncode != 0
+
+
+def startup_files(folder, sh_out, end_s):
+    time = np.linspace(0, end_s, 50)
+    rows = [f"{t:.6e} {v:.6e} {t:.6e} -2.5e-05 {t:.6e} 0" for t, v in zip(time, sh_out(time))]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    (folder / "run.log").write_text(f"final sh_out_v 0.75 supply_a -2.5e-05 vdd_v 1.2 end_s {end_s * 0.9:.6e}\n")
+
+
+def test_startup_reads_the_last_exit_from_the_band(tmp_path):
+    startup_files(tmp_path, lambda t: np.where(t < 1e-3, 0.70, 0.75), 2.1e-3)
+    result = post("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    settled = float(result.stdout.split("settle_us = ")[1].split()[0])
+    assert 1000 <= settled <= 1050
+
+
+def test_startup_not_settled_prints_the_run_end_as_a_lower_bound(tmp_path):
+    startup_files(tmp_path, lambda t: 0.70 + 0 * t, 2.1e-3)
+    result = post("settle", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "lower bound" in result.stdout
+    assert float(result.stdout.split("settle_us = ")[1].split()[0]) == pytest.approx(2100)

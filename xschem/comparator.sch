@@ -13,7 +13,7 @@ C {iopin.sym} -400 -500 0 0 {name=p6 lab=TRIMN}
 C {opin.sym} -400 -480 0 0 {name=p7 lab=HIT}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=VBN}
-T {Continuous-time comparator: NMOS weak-inversion preamp with loads whose gates sit on the common mode sensed by two triode PMOS, NMOS second stage, inverter.} -400 -800 0 0 0.3 0.3 {}
+T {Continuous-time comparator: NMOS weak-inversion preamp with diode loads with a weaker cross-coupled pair (bounded swing, no resistor), NMOS second stage, inverter.} -400 -800 0 0 0.3 0.3 {}
 T {HIT is high while IN is below VTHR; TRIMP/TRIMN sink the trim DAC currents from the preamp outputs.} -400 -770 0 0 0.3 0.3 {}
 T {Sized for about 3 uA at 1.08-1.32 V, 0-70 C, with IN and VTHR anywhere from 0.36 V to 0.80 V; hysteresis 4.4 mV, HIT rises at the trimmed threshold.} -400 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -34,28 +34,28 @@ C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load source, 0.86 uA, VSG 0.36 V (0.42 V at ss_cold) keeps M1 saturated at IN 0.8 V; gate on the common-mode node, off the signal path} 1140 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, 0.44 uA of the 0.70 uA at balance; the diode bounds the swing: the low output falls only to VDD - VSG at the full tail current; L=0.5u keeps the gate load on the preamp outputs small (delay)} 1140 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {load source, matched to M3} 1500 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, matched to M3} 1500 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MR1 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {common-mode sense, PMOS in triode (gate at VSS), about 200 kOhm at tt (390 k ss_cold, 110 k ff_hot); preamp gain gm1 R about 4; a MOS, not rhigh, so the operating point converges} 1860 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3X l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled load, W ratio 0.6 to the diode: preamp gain (1+0.6)/(1-0.6) gm1/gm_load, about 4, set by a device ratio; loop gain 0.6 < 1, so no latch and no second operating point} 1860 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=MR2 l=1.3u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {matched to MR1; carries no current at balance, so its mismatch adds no offset} 2220 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2180 -30 0 1 {name=l25 sig_type=std_logic lab=CM}
-C {lab_pin.sym} 2140 0 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=M4X l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled load, matched to M3X} 2220 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2180 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 0 0 0 {name=l26 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 2180 30 0 1 {name=l27 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 2180 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M5 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
