@@ -172,6 +172,14 @@ Input capacitance and a double transition
 Benches
 -------
 
+Loop gain where no series probe fits
+   Seen: both loops close inside their cells, so no Middlebrook or Tian source fits at a port.
+   The csa bench takes the return ratio from two-port admittances with currents injected at IN
+   and OUT; the shaper bench injects at VREF_SH and reads T = v(SUM) / (v(VREF_SH) - v(SUM)).
+   A 4 mV step of the shaper overshoots 22 %, which points to about 45 deg, where the bench gives
+   55 deg at tt. Cause: the shaper method ignores the loading of the injection point. Fix: open; a
+   Tian probe inside a copy of each cell is to confirm the rows. Run: stability_shaper, dev step deck.
+
 The co-simulated search runs once a process
    Seen: the channel deck's second analysis stopped with "This VVP simulation has already run and
    can not be reused". Cause: ngspice loads Icarus's simulation once in a process, and the deck's
@@ -221,3 +229,10 @@ Sensor pulses out of order
    Seen: ngspice warned of non-increasing PWL time points in the sensor. Cause: the unused sixth
    slot kept its default time of 6 us, before the fifth slot's 40 us. Fix: the fixture places
    every slot. Run: power, tt.
+
+ngspice lowercases the co-simulation's path
+   Seen: in a clone whose folder name had capitals, every trim sample and the channel run stopped
+   with "the trim search did not finish"; ngspice reported "Unable to open input file" for the
+   logic and zero co-simulator ports. Cause: ngspice lowercases the d_cosim argument, so an
+   absolute path with capitals points nowhere. Fix: the command benches copy the compiled logic
+   beside their decks and name it relatively. Run: bash .ci/run on a clean clone.

@@ -20,18 +20,20 @@ means the covering row is on the pending list with its figure.
        Ikrum, reads 3.5 to 10 % high; read from the level just before it, it passes.
      - serious
      - Ikrum 12 nA with the classic compensation; the bench reads every pulse from the idle
-       baseline, at 0 and 2 nA. Open: 3.2 % at tt on the first cut.
+       baseline, at 0 and 2 nA. Open: 2.04 % at tt and 29.7 % at ff_hot in run C2 (README).
      - ``recovery`` bench, rows recovery_reading and recovery_residual, every corner
    * - DR2
      - INL of the Krummenacher discharge is 0.86 to 0.97 % with an 8 ns shaper at ss_cold.
      - serious
-     - CSA rise 2 ns and shaper tau 4 ns budgeted. Open: the csa rises in 3.3 ns at tt.
+     - CSA rise 2 ns and shaper tau 4 ns budgeted. Open: the csa rises in 3.3 ns at tt (dev
+       fast-pulse deck) and INL is 1.49 % at ff_hot in run C2.
      - ``linearity`` bench, row inl, every corner
    * - DR3
      - Pseudo-resistor DC paths take 2.6 to 5.4 ms to settle after power-up.
      - serious
      - RST (50 us at power-up) shorts the csa's injector filter and the shaper's DC path.
-       Open: the shaper's stand-in DC path drifts for milliseconds after RST.
+       Open: the shaper's stand-in DC path drifts for milliseconds after RST (startup at least
+       2,100 us at tt in run C2).
      - ``startup`` bench, row startup
    * - DR4
      - CSA output headroom at ss_cold: 0.45 V baseline plus full scale plus pair offset
@@ -61,13 +63,13 @@ means the covering row is on the pending list with its figure.
    * - DR8
      - 66 dB of amplifier gain gives a 0.38 % charge error whose change over the swing feeds INL.
      - minor
-     - CSA 72 dB and OTA 64 dB budgeted. The csa has 73 to 76 dB; the shaper OTA 62 to 66 dB (open
-       at ss_cold).
+     - CSA 72 dB and OTA 64 dB budgeted. The csa has 73 to 76 dB (stability_csa, run C2); the
+       shaper OTA 62 to 66 dB over the swing (dev deck; open at ss_cold).
      - ``linearity``, ``gain``; ``stability_csa`` and ``stability_shaper`` print DC gain
    * - DR9
      - The noise split left out the shaper OTA and the leakage; the total exceeds 120 e- at ff_hot.
      - minor
-     - Series and parallel budgets of 85 e- each. Open: ENC is far over on the first cut.
+     - Series and parallel budgets of 85 e- each. Open: ENC is 196 e- at tt in run C2.
      - ``noise`` bench, row enc
    * - R1
      - Hysteresis of about 5.5 LSB makes a plain binary search end up to 3 LSB inside or outside,
@@ -82,7 +84,9 @@ means the covering row is on the pending list with its figure.
        ss_cold loses its tail near 0.44 V (30,000 e-) and all rows still pass.
      - serious
      - The comparator's input stage is specified for IN and VTHR from 0.36 to 0.80 V at every
-       corner; the count bench has a second train with the threshold near 30,000 e-.
+       corner (weak-inversion NMOS pair; trip and hysteresis shown at 0.36 and 0.80 V at ss_cold on
+       dev decks, the trim step at both ends in the first cut); the count bench has a second train
+       with the threshold near 30,000 e-, met at every corner in run C2.
      - ``count`` bench (train 2), row count, every corner; the trimmed threshold near 30,000 e- is
        not measured yet
    * - R3
@@ -91,5 +95,5 @@ means the covering row is on the pending list with its figure.
      - serious
      - The trim bench takes both VTHR levels from a run of the same corner without mismatch and
        uses them for every sample; a sample whose search ends at 00000 or 11111 gives no trimmed
-       threshold, so the row fails.
+       threshold, so the row fails. Run C2: 70.7 e- after trim over 21 samples, 349 e- before.
      - ``trim`` bench, rows thr_dispersion and thr_dispersion_untrimmed

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from goukev.channel import BITS, WINDOW_S, code_at, decisions
-from goukev.cosim import HALF_LSB_V, NOISE, Runner, code_bits, command
+from goukev.cosim import HALF_LSB_V, LOGIC, NOISE, Runner, code_bits, command
 from goukev.counting import count_errors
 from goukev.runlog import BenchError, figure
 from goukev.trimcheck import trim_errors
@@ -67,13 +67,7 @@ vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
 vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n 450)
 vrstn rstn 0 pwl(0 0 1.5u 0 1.5005u {vdd})
 vstart start 0 pwl(0 0 2u 0 2.0005u {vdd} 2.04u {vdd} 2.0405u 0)
-aadc [clk rstn start hit] [d_clk d_rstn d_start d_hit] to_logic
-.model to_logic adc_bridge(in_low={low} in_high={high} rise_delay=0.1n fall_delay=0.1n)
-alogic [d_clk d_rstn d_start d_hit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] search
-.model search d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/trim_search.vvp"]
-adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] [t4_src t3_src t2_src t1_src t0_src done sampling] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n)
-""" + "".join(f"rt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5)) + """
+""" + LOGIC + """
 .control
 save v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
 tran 0.5n 29u 0 5n

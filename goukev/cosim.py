@@ -1,6 +1,7 @@
 """ngspice runs of the whole channel for the command benches (trim, channel): fixture, decks, runner."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -61,6 +62,15 @@ echo "ramp trip_v $&trip vdd_v $&supply"
 .end
 """
 
+# the trim search co-simulated in Icarus, with bridges both ways and 1 kOhm into the T pins
+LOGIC = """aadc [clk rstn start hit] [d_clk d_rstn d_start d_hit] to_logic
+.model to_logic adc_bridge(in_low={low} in_high={high} rise_delay=0.1n fall_delay=0.1n)
+alogic [d_clk d_rstn d_start d_hit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] search
+.model search d_cosim simulation="ivlng" sim_args=["./trim_search.vvp"]
+adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] [t4_src t3_src t2_src t1_src t0_src done sampling] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n)
+""" + "".join(f"rt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5))
+
 SEARCH = """goukev channel run: co-simulated trim search
 {header}
 {fixture}
@@ -68,13 +78,7 @@ vthr thr_src 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr})
 vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
 vrstn rstn 0 pwl(0 0 0.5u 0 0.5005u {vdd})
 vstart start 0 pwl(0 0 1u 0 1.0005u {vdd} 1.04u {vdd} 1.0405u 0)
-aadc [clk rstn start hit] [d_clk d_rstn d_start d_hit] to_logic
-.model to_logic adc_bridge(in_low={low} in_high={high} rise_delay=0.1n fall_delay=0.1n)
-alogic [d_clk d_rstn d_start d_hit] [d_t4 d_t3 d_t2 d_t1 d_t0 d_done d_sampling] search
-.model search d_cosim simulation="ivlng" sim_args=["{root}/build/cosim/trim_search.vvp"]
-adac [d_t4 d_t3 d_t2 d_t1 d_t0 d_done] [t4_src t3_src t2_src t1_src t0_src done] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=0.2n t_fall=0.2n)
-""" + "".join(f"rt{bit} t{bit}_src t{bit} 1k\n" for bit in range(5)) + """
+""" + LOGIC + """
 .control
 save v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done)
 tran 1n 7.5u 0 5n
@@ -125,6 +129,11 @@ class Runner:
         spiceinit = f"set num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath {self.root} )\n" + "".join(
             f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
         (self.folder / ".spiceinit").write_text(spiceinit)
+        # ngspice lowercases the d_cosim argument, so the logic is copied beside the decks
+        logic = self.root / "build" / "cosim" / "trim_search.vvp"
+        if not logic.is_file():
+            raise BenchError(f"{logic} is missing")
+        shutil.copy(logic, self.folder / "trim_search.vvp")
 
     def run(self, template, tag, **values):
         self.count += 1

@@ -39,11 +39,34 @@ noise it adds in `.noise`, and up to six 10 ns charge pulses.
 
 ## Results
 
-Schematic figures of the first cut, from `signoff run signoff/goukev.toml` (configuration
-`goukev`); the corner and the bench are named in each row. Figures that miss a limit are on the
-pending list.
+All figures below are schematic figures of the first cut, from run C2: `bash .ci/run` (which runs
+`make check`, and with it `signoff run signoff/goukev.toml`) on a clean clone of the commit that brings
+this table, on 2026-12-19, configuration `goukev`, with the bench and corner named in each row. The verdict of
+that run is SIGNOFF OPEN: everything that failed is on the pending list, so the channel is not
+signed off.
 
-RESULTS_TABLE
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| channel (`channel`): trim and count errors, whole channel with its logic | 0 | 0 | | | met |
+| count (`count`): wrong counts, thresholds near 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | met |
+| inl (`linearity`) | <= 1 % | 0.88 % | 0.29 % | 1.49 % | pending |
+| enc (`noise`), 1 nA | <= 140 e- | 196 e- | no operating point | 210 e- | pending |
+| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.84 % over 28 samples | | | pending (2 samples stop) |
+| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 70.7 e- over 21 samples | | | pending (9 samples stop) |
+| thr_dispersion_untrimmed (`trim`), reported | | 349 e- over 22 samples | | | stretch |
+| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 35 e- | no operating point | 16 e- | pending |
+| recovery_residual (`recovery`) | <= 1 % | 0.15 % | 0.11 % | 1.71 % | pending |
+| recovery_reading (`recovery`) | <= 2 % | 2.04 % | 1.50 % | 29.7 % | pending |
+| power (`power`), 1.2 V, 27 C | <= 50 uW | 30.4 uW | | | met |
+| csa_pm (`stability_csa`) | >= 50 deg | 64.5 | 66.2 | 64.2 | met (method not cross-checked) |
+| shaper_pm (`stability_shaper`) | >= 50 deg | 55.1 | 53.2 | 65.1 | met (method not cross-checked) |
+| startup (`startup`) | <= 2,000 us | >= 2,100 us | >= 2,100 us | 52 us | pending |
+| model_reading, model_low, logic_bench, logic_reset, flow rows | | | | | not built, pending |
+
+"No operating point" means that ngspice fell back to a transient operating point, which the bench
+refuses. The untrimmed and trimmed thresholds sit near 5,000 e- rather than 4,000 e- because VTHR
+is placed at the 4,000 e- peak and the comparator needs overdrive and time to fire on a 25 ns peak.
+The sign-off took 21 minutes of wall time on 8 cores (run C2 prints it).
 
 ## Setting up and running
 
