@@ -32,7 +32,7 @@ def measure(text):
     settled = settle_time(wave["time"], inside, final["end_s"])
     if settled is None:
         # the run's end is a lower bound, past the row's limit, so the row fails as it should
-        print(f"not settled by the end of the run: settle_us is a lower bound")
+        print("not settled by the end of the run: settle_us is a lower bound")
         settled = wave["time"][-1]
     figure("settle_us", 1e6 * settled)
 
