@@ -10,7 +10,7 @@ goukev noise: ENC with 1 nA leakage from .noise at the shaper output, over the p
 alterparam leak = 0
 reset
 op
-noise v(xch.sh_out) vrefcsa dec 20 100 10g
+noise v(xch.sh_out) vrefcsa dec 20 1 10g
 setplot noise2
 let total = onoise_total
 echo "noise leak_na 0 noise_v $&total"
@@ -20,7 +20,7 @@ destroy all
 alterparam leak = 1n
 reset
 op
-noise v(xch.sh_out) vrefcsa dec 20 100 10g
+noise v(xch.sh_out) vrefcsa dec 20 1 10g
 setplot noise2
 let total = onoise_total
 echo "noise leak_na 1 noise_v $&total"

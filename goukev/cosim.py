@@ -94,7 +94,7 @@ NOISE = """goukev channel run: output noise at rest
 {static}
 .control
 op
-noise v(xch.sh_out) vrefcsa dec 20 100 10g
+noise v(xch.sh_out) vrefcsa dec 20 1 10g
 setplot noise2
 let total = onoise_total
 echo "quiet noise_v $&total"

@@ -31,6 +31,9 @@ xwcsa CSA_OUT VSS cparasitic C=5f
 xcsum1 CSA_OUT VSS cap_cmim w=1.826e-6 l=1.826e-6 m=1
 xcsum2 CSA_OUT VSS cap_cmim w=1.826e-6 l=1.826e-6 m=1
 xcsum3 CSA_OUT VSS cap_cmim w=1.826e-6 l=1.826e-6 m=1
+xcsum4 CSA_OUT VSS cap_cmim w=1.826e-6 l=1.826e-6 m=1
+xcsum5 CSA_OUT VSS cap_cmim w=1.826e-6 l=1.826e-6 m=1
+xcsum6 CSA_OUT VSS cap_cmim w=1.826e-6 l=1.826e-6 m=1
 xshaper VDD VSS CSA_OUT SH_OUT VREF_SH RST_B VBP VCP VBN VCN shaper
 xwsh SH_OUT VSS cparasitic C=5f
 xcomp VDD VSS SH_OUT VTHR TRIMP TRIMN HIT_A VBP VBN comparator
