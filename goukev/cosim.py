@@ -155,6 +155,7 @@ class Runner:
         if result.returncode != 0 or re.search(r"^Error|fatal", log, re.M):
             raise BenchError(f"{deck.name} failed; see {deck.with_suffix('.log').name}")
         check_operating_point(log)
+        self.log = log
         rows = records(log, tag)
         if not rows:
             raise BenchError(f"{deck.name} printed no '{tag}' line")

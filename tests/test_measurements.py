@@ -5,7 +5,7 @@ from goukev.counting import count_errors
 from goukev.gain import slope_uv_per_ke
 from goukev.leakage import largest_shift_e, thresholds_by_leakage
 from goukev.linearity import inl_pct
-from goukev.noise import enc_e
+from goukev.noise import band_name, band_rms, decade_bands, enc_e, leakage_share, read_spectrum, remainder
 from goukev.recovery import reading_error_pct, residual_pct
 from goukev.runlog import BenchError, check_operating_point, records
 from goukev.settle import settle_time
@@ -184,3 +184,67 @@ def test_a_transient_operating_point_is_refused():
     check_operating_point("Doing analysis at TEMP = 27\n")
     with pytest.raises(BenchError):
         check_operating_point("Note: Transient op started\n")
+
+
+# NOISE SPECTRA
+def write_spectrum(path, frequency, density):
+    path.write_text("".join(f" {f:.10e}  {d:.10e} \n" for f, d in zip(frequency, density)))
+    return path
+
+
+def test_flat_spectrum_rms_grows_with_the_root_of_the_band():
+    frequency = np.geomspace(1, 1e4, 81)
+    density = np.full_like(frequency, 1e-6)
+    assert band_rms(frequency, density, 10, 1000) == pytest.approx(1e-6 * np.sqrt(990), rel=1e-9)
+    assert band_rms(frequency, 2 * density, 10, 1000) == pytest.approx(2e-6 * np.sqrt(990), rel=1e-9)
+
+
+def test_flicker_spectrum_gives_equal_power_per_decade():
+    frequency = np.geomspace(1, 1e4, 81)
+    density = np.sqrt(1e-10 / frequency)
+    bands = decade_bands(frequency, density)
+    assert [low for low, _ in bands] == [1, 10, 100, 1000]
+    for _, rms in bands:
+        assert rms == pytest.approx(np.sqrt(1e-10 * np.log(10)), rel=1e-9)
+    whole = band_rms(frequency, density, 1, 1e4)
+    assert np.sqrt(sum(rms ** 2 for _, rms in bands)) == pytest.approx(whole, rel=1e-9)
+
+
+def test_band_outside_the_spectrum_is_refused():
+    frequency = np.geomspace(1, 1e4, 81)
+    with pytest.raises(BenchError):
+        band_rms(frequency, np.ones_like(frequency), 0.1, 10)
+
+
+def test_spectrum_file_reads_and_refuses_garbled_ones(tmp_path):
+    frequency = np.geomspace(1, 100, 5)
+    good = write_spectrum(tmp_path / "good.txt", frequency, np.ones(5))
+    assert list(read_spectrum(good)[0]) == pytest.approx(list(frequency))
+    with pytest.raises(BenchError):
+        read_spectrum(tmp_path / "missing.txt")
+    with pytest.raises(BenchError):
+        read_spectrum(write_spectrum(tmp_path / "falling.txt", frequency[::-1], np.ones(5)))
+    with pytest.raises(BenchError):
+        read_spectrum(write_spectrum(tmp_path / "negative.txt", frequency, -np.ones(5)))
+    (tmp_path / "words.txt").write_text("frequency density\n1 2\n")
+    with pytest.raises(BenchError):
+        read_spectrum(tmp_path / "words.txt")
+
+
+def test_remainder_takes_out_uncorrelated_parts_in_any_order():
+    assert remainder(5, 3) == pytest.approx(4)
+    assert remainder(13, 5, 12) == pytest.approx(0, abs=1e-6)
+    assert remainder(13, 12, 5) == pytest.approx(0, abs=1e-6)
+    with pytest.raises(BenchError):
+        remainder(3, 5)
+
+
+def test_leakage_share_needs_the_leakage_to_be_heard():
+    assert leakage_share(130, 126) == pytest.approx(np.sqrt(130 ** 2 - 126 ** 2))
+    with pytest.raises(BenchError):
+        leakage_share(126, 130)
+
+
+def test_band_names_carry_their_unit():
+    assert [band_name(low) for low in (1, 10, 1e3, 1e5, 1e6, 1e9)] == [
+        "band_1hz_e", "band_10hz_e", "band_1khz_e", "band_100khz_e", "band_1mhz_e", "band_1ghz_e"]

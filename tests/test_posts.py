@@ -27,7 +27,7 @@ def test_linearity_post_prints_the_figure(tmp_path):
     assert "inl_pct = " in result.stdout
 
 
-@pytest.mark.parametrize("module", ["linearity", "noise", "gain", "leakage", "recovery", "count", "settle", "runlog"])
+@pytest.mark.parametrize("module", ["linearity", "gain", "leakage", "recovery", "count", "settle", "runlog"])
 def test_every_post_fails_without_its_log(tmp_path, module):
     result = post(module, tmp_path)
     assert result.returncode != 0
@@ -46,11 +46,12 @@ def test_a_post_fails_on_a_short_record(tmp_path):
     assert post("linearity", tmp_path).returncode != 0
 
 
-def test_noise_post_needs_the_leakage_to_be_heard(tmp_path):
-    (tmp_path / "run.log").write_text("noise leak_na 0 noise_v 1.2e-3\nnoise leak_na 1 noise_v 1.1e-3\ngain q_e 1000 peak_v 12e-3\n")
-    result = post("noise", tmp_path)
+def test_the_noise_bench_fails_outside_a_signoff_run(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    environment["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, "-m", "goukev.noise"], env=environment, capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
-    assert "not above" in result.stderr
+    assert "is not set" in result.stderr
 
 
 def test_wave_files_must_have_their_columns(tmp_path):
