@@ -1,36 +1,34 @@
-* stability_shaper: shaper loop gain by voltage injection at the OTA's non-inverting input (VREF_SH), bias from the bias cell
-
-* SUPPLY, BIAS CELL AND REFERENCE
-VDD VDD 0 {vdd}
-IREF VDD IREF 1u
-XBIAS VDD 0 IREF VBP VCP VBN VCN VBK VBD bias
-* VREF_SH 0.75 V (lowered from the plan's 0.8 V): OUT spans 0.75 down to 0.317 V at 1.08 V
-VREF VREF_DAC 0 0.75 ac 1
-RREF VREF_DAC VREF_SH 10k
-CREF VREF_SH 0 1p
-
-* CSA OUTPUT (folded-cascode output through 30 kOhm) AND COMPARATOR INPUT LOAD
-VCSA CSA_DC 0 0.4
-RCSA CSA_DC CSA_OUT 30k
-VRST RST 0 0
-XDUT VDD 0 CSA_OUT SH_OUT VREF_SH RST VBP VCP VBN VCN shaper
-XCMP SH_OUT 0 cparasitic C=5f
+goukev stability_shaper: loop gain of the shaper in the channel, and the overshoot of a charge step at its summing node
+* The loop closes inside the cell. The AC source drives VREF_SH, the OTA's non-inverting input,
+* and T = v(SUM) / (v(VREF_SH) - v(SUM)). The channel loads the loop as in use: the csa drives IN,
+* and the comparator sits 10 mV from its threshold with the DAC at 10000. The second figure
+* comes from the overshoot of OUT after 80 aC is injected into the summing node.
+.include benches/defaults.spice
+.include benches/fixture.spice
+.options method=gear reltol=1e-5
+.param istep=0.267u
+istep 0 xch.xfe.xshaper.sum pulse(0 {istep} 100n 0.1n 0.1n 0.2n 1)
 
 .control
 set num_threads=1
-* No transient fallback: a failed operating point stops the deck and no pm_deg is printed.
+* a transient op would leave the slow baseline holder anywhere, so a failed op stops the run
 optran 1 1 1 0 0 0
+alterparam vthr_idle = 0.74
+alterparam vthr = 0.74
+reset
 op
-print v(SH_OUT) v(xdut.sum) -i(VDD)
+print v(xch.sh_out) v(xch.xfe.xshaper.sum) v(vthr) v(hit)
+
+alter vrefcsa acmag = 0
+alter vrefsh acmag = 1
 ac dec 40 10 10g
-* T = A*beta: the OTA amplifies err = VREF_SH - SUM, the caps return beta*OUT to SUM
-let err = v(VREF_SH) - v(xdut.sum)
-let loop = v(xdut.sum) / err
-let ota = v(SH_OUT) / err
+let err = v(vref_sh) - v(xch.xfe.xshaper.sum)
+let loop = v(xch.xfe.xshaper.sum) / err
+let ota = v(xch.sh_out) / err
 let ota_mag = db(ota)
 let loop_db = db(loop)
 let loop_ph = 180 / pi * cph(loop)
-meas ac ugf when loop_db=0 fall=1
+meas ac ugf when loop_db=0 fall=last
 meas ac ph_ugf find loop_ph at=ugf
 meas ac ota_db max ota_mag from=10 to=1k
 let pm = 180 + ph_ugf
@@ -38,5 +36,10 @@ let ugf_mhz = ugf / 1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf_mhz"
 echo "dc_gain_db = $&ota_db"
+
+save v(xch.sh_out)
+tran 0.05n 300n 0 0.1n
+wrdata step.txt v(xch.sh_out)
+echo "step start_s 100e-9 charge_c 80e-18"
 .endc
 .end

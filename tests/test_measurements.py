@@ -9,6 +9,7 @@ from goukev.noise import band_name, band_rms, decade_bands, enc_e, leakage_share
 from goukev.recovery import reading_error_pct, residual_pct
 from goukev.runlog import BenchError, check_operating_point, records
 from goukev.settle import settle_time
+from goukev.stability import overshoot, phase_margin_deg
 from goukev.threshold import bisect, threshold_from_trials
 from goukev.trimcheck import trim_errors
 from goukev.waves import rising_edges
@@ -248,3 +249,49 @@ def test_leakage_share_needs_the_leakage_to_be_heard():
 def test_band_names_carry_their_unit():
     assert [band_name(low) for low in (1, 10, 1e3, 1e5, 1e6, 1e9)] == [
         "band_1hz_e", "band_10hz_e", "band_1khz_e", "band_100khz_e", "band_1mhz_e", "band_1ghz_e"]
+
+
+# STEP OVERSHOOT
+def second_order_step(damping, start=100e-9, natural_hz=60e6, decay_s=None, height=-4e-3):
+    time = np.linspace(0, 300e-9, 6001)
+    omega = 2 * np.pi * natural_hz
+    after = np.clip(time - start, 0, None)
+    damped = omega * np.sqrt(1 - damping ** 2)
+    response = 1 - np.exp(-damping * omega * after) * (np.cos(damped * after) + damping / np.sqrt(1 - damping ** 2) * np.sin(damped * after))
+    if decay_s:
+        response = response * np.exp(-after / decay_s)
+    return time, 0.75 + height * response
+
+
+@pytest.mark.parametrize("damping, margin", [(0.5, 51.8), (0.7, 65.2)])
+def test_margin_from_the_overshoot_of_a_known_loop(damping, margin):
+    time, signal = second_order_step(damping)
+    fraction = overshoot(time, signal, 100e-9)
+    assert fraction == pytest.approx(np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2)), abs=2e-3)
+    assert phase_margin_deg(fraction) == pytest.approx(margin, abs=0.5)
+
+
+def test_overshoot_reads_a_rising_step_on_a_decaying_plateau():
+    time, signal = second_order_step(0.5, decay_s=240e-9, height=4e-3)
+    assert phase_margin_deg(overshoot(time, signal, 100e-9)) == pytest.approx(51.8, abs=1.5)
+
+
+def test_an_overdamped_step_gives_the_critical_bound():
+    time = np.linspace(0, 300e-9, 3001)
+    signal = 0.4 + 4e-3 * (1 - np.exp(-np.clip(time - 100e-9, 0, None) / 3e-9))
+    assert overshoot(time, signal, 100e-9) == pytest.approx(0, abs=1e-3)
+    assert phase_margin_deg(0.0) == pytest.approx(76.35, abs=0.05)
+
+
+def test_more_overshoot_means_less_margin():
+    assert phase_margin_deg(0.3) < phase_margin_deg(0.1) < phase_margin_deg(0.01)
+
+
+def test_a_step_record_without_a_plateau_is_refused():
+    time = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(BenchError):
+        overshoot(time, np.full_like(time, 0.75), 100e-9)
+    with pytest.raises(BenchError):
+        overshoot(time[:500], np.full(500, 0.75), 100e-9)
+    with pytest.raises(BenchError):
+        phase_margin_deg(1.2)
