@@ -1,6 +1,6 @@
 goukev count: HIT edges for pulse trains above and below two thresholds, whole channel on transistors
-* Train 1: threshold at 4,000 e- from this corner's baseline and gain; 1,000, 8,000, 2,000, 36,000 and
-* 12,000 e-. Train 2: threshold near 30,000 e- (VTHR about 0.44 V); 24,000 and 36,000 e-. Serves count.
+* Thresholds at 4,000 and 30,000 e- from this corner's baseline and gain. Trains 1 and 2 put pulses
+* 15 % either side of 4,000 e-, the second after full scale; train 3 does so around 30,000 e-.
 .include benches/defaults.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-5
@@ -22,41 +22,66 @@ end
 
 echo "supply vdd_v $vdd_v"
 
-* train 1
+* train 1: 15 % either side of 4,000 e- and the small pulses
 alterparam vthr = $vthr_4000
 alterparam q1 = 1000
 alterparam tq1 = 1u
-alterparam q2 = 8000
+alterparam q2 = 3400
 alterparam tq2 = 4u
-alterparam q3 = 2000
+alterparam q3 = 4600
 alterparam tq3 = 7u
-alterparam q4 = 36000
+alterparam q4 = 8000
 alterparam tq4 = 10u
 alterparam q5 = 12000
-alterparam tq5 = 15u
+alterparam tq5 = 13u
 reset
-tran 0.5n 18u 0 2n
+tran 0.5n 16u 0 2n
 wrdata hit_train1.txt v(hit)
 echo "pulse train 1 t_s 1e-6 q_e 1000 thr_e 4000"
-echo "pulse train 1 t_s 4e-6 q_e 8000 thr_e 4000"
-echo "pulse train 1 t_s 7e-6 q_e 2000 thr_e 4000"
-echo "pulse train 1 t_s 10e-6 q_e 36000 thr_e 4000"
-echo "pulse train 1 t_s 15e-6 q_e 12000 thr_e 4000"
+echo "pulse train 1 t_s 4e-6 q_e 3400 thr_e 4000"
+echo "pulse train 1 t_s 7e-6 q_e 4600 thr_e 4000"
+echo "pulse train 1 t_s 10e-6 q_e 8000 thr_e 4000"
+echo "pulse train 1 t_s 13e-6 q_e 12000 thr_e 4000"
 destroy all
 
-* train 2
+* train 2: the same threshold after full scale
+alterparam q1 = 2000
+alterparam tq1 = 1u
+alterparam q2 = 36000
+alterparam tq2 = 4u
+alterparam q3 = 3400
+alterparam tq3 = 10u
+alterparam q4 = 4600
+alterparam tq4 = 13u
+alterparam q5 = 0
+alterparam tq5 = 15u
+reset
+tran 0.5n 16u 0 2n
+wrdata hit_train2.txt v(hit)
+echo "pulse train 2 t_s 1e-6 q_e 2000 thr_e 4000"
+echo "pulse train 2 t_s 4e-6 q_e 36000 thr_e 4000"
+echo "pulse train 2 t_s 10e-6 q_e 3400 thr_e 4000"
+echo "pulse train 2 t_s 13e-6 q_e 4600 thr_e 4000"
+destroy all
+
+* train 3: 15 % either side of 30,000 e-
 alterparam vthr = $vthr_30000
 alterparam q1 = 24000
 alterparam tq1 = 1u
-alterparam q2 = 36000
-alterparam tq2 = 5u
-alterparam q3 = 0
-alterparam q4 = 0
+alterparam q2 = 25500
+alterparam tq2 = 4u
+alterparam q3 = 34500
+alterparam tq3 = 7u
+alterparam q4 = 36000
+alterparam tq4 = 12u
 alterparam q5 = 0
+alterparam tq5 = 15u
 reset
-tran 0.5n 9u 0 2n
-wrdata hit_train2.txt v(hit)
-echo "pulse train 2 t_s 1e-6 q_e 24000 thr_e 30000"
-echo "pulse train 2 t_s 5e-6 q_e 36000 thr_e 30000"
+tran 0.5n 16u 0 2n
+wrdata hit_train3.txt v(hit)
+echo "pulse train 3 t_s 1e-6 q_e 24000 thr_e 30000"
+echo "pulse train 3 t_s 4e-6 q_e 25500 thr_e 30000"
+echo "pulse train 3 t_s 7e-6 q_e 34500 thr_e 30000"
+echo "pulse train 3 t_s 12e-6 q_e 36000 thr_e 30000"
 .endc
 .end

@@ -6,6 +6,11 @@ goukev gain: slope of the shaper peak from 5,000 to 30,000 e-, for the gain spre
 .options method=gear reltol=1e-5
 
 .control
+* VTHR 5 mV under the baseline, so the comparator loads the shaper as in use
+op
+let near = v(xch.sh_out) - 5e-3
+alterparam vthr = $&near
+reset
 save v(xch.sh_out)
 tran 0.2n 5.9u 0 20n
 meas tran base1 find v(xch.sh_out) at=0.45u

@@ -29,6 +29,11 @@ ilin in 0 pwl(0 0
 + 95.5u 0 95.5005u {36000*qe/10n} 95.51u {36000*qe/10n} 95.5105u 0)
 
 .control
+* VTHR 5 mV under the baseline, so the comparator loads the shaper as in use
+op
+let near = v(xch.sh_out) - 5e-3
+alterparam vthr = $&near
+reset
 save v(xch.sh_out)
 tran 0.2n 100.4u 0 50n
 set start = 0.5

@@ -18,8 +18,8 @@ def measure(text):
     if not pulses or len(supplies) != 1:
         raise BenchError("expected pulse lines and one supply line")
     trains = sorted({int(row["train"]) for row in pulses})
-    if trains != [1, 2]:
-        raise BenchError(f"expected trains 1 and 2, read {trains}")
+    if trains != [1, 2, 3]:
+        raise BenchError(f"expected trains 1, 2 and 3, read {trains}")
     total = 0
     for train in trains:
         errors = train_errors([row for row in pulses if row["train"] == train],
