@@ -12,7 +12,7 @@ BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp
 # every sign-off configuration, without the locked limits they include
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist demo test check signoff clean
+.PHONY: all netlist demo test check signoff crossed clean
 all: $(BUILT)
 
 netlist: $(NETLISTS)
@@ -52,6 +52,11 @@ signoff: $(BUILT)
 	@cat signoff/pending
 
 check: test signoff
+
+# each block's shortest bench at the crossed corners, outside CI; the table goes in the design notes
+crossed: $(BUILT)
+	signoff run crossed/crossed.toml
+	@cat build/signoff/crossed/spec/table.md
 
 clean:
 	rm -rf build

@@ -1,11 +1,13 @@
-"""Channel bench: power-on reset, trim by the co-simulated search, then a noisy pulse train.
+"""Channel bench: power-on reset, trim by the co-simulated search, then a pulse train, with noise
+of this corner's .noise spectrum over the whole run, for two seeds.
 
 The levels come from runs of the same corner at code 10000 (the co-simulation can run once in an
 ngspice process, so they are separate runs), taken after the same power-on reset as the main run:
 the baseline and the 4,000 e- peak, the rising trip point of code 10000 as VTHR ramps across the
-baseline, and the rms noise at the shaper output from .noise. The search then runs against VTHR
-1/2 LSB past that trip point, VTHR moves 4,000 e- below it, and six pulses arrive with seeded noise
-on VTHR."""
+baseline, and the noise spectrum at the shaper output from .noise. The search then runs against
+VTHR 1/2 LSB past that trip point, VTHR moves 4,000 e- below it, and six pulses arrive, two of them
+15 % either side of the threshold. The noise is a PWL drawn from the spectrum with a fixed seed and
+added to VTHR, which the comparator compares with the shaper output."""
 import os
 from pathlib import Path
 
@@ -14,15 +16,20 @@ import numpy as np
 from goukev.channel import BITS, WINDOW_S, code_at, decisions
 from goukev.cosim import HALF_LSB_V, LOGIC, NOISE, Runner, code_bits, command
 from goukev.counting import count_errors
+from goukev.noise import read_spectrum
+from goukev.noisegen import noise_series, pwl
 from goukev.runlog import BenchError, figure
 from goukev.trimcheck import trim_errors
 from goukev.waves import read_columns, rising_edges
 
-PULSES = [(10e-6, 6000), (13e-6, 2000), (16e-6, 20000), (19e-6, 1000), (22e-6, 36000), (26e-6, 8000)]
+PULSES = [(10e-6, 6000), (13e-6, 3400), (16e-6, 20000), (19e-6, 4600), (22e-6, 36000), (26e-6, 8000)]
 THRESHOLD_E = 4000
 COUNT_FROM_S = 9.5e-6
 SAMPLE_S = 5e-9
+# VTHR reaches the comparator through 10 kOhm and 1 pF
 FILTER_S = 10e-9
+RUN_S = 29e-6
+SEEDS = (1, 2)
 
 RESET = "vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)\nrrst rst_src rst 1k"
 
@@ -56,11 +63,13 @@ echo "ramp trip_v $&trip"
 MAIN = """goukev channel: power-on reset, co-simulated trim, noisy pulse train
 {header}
 {fixture}
-* VTHR: far below for the operating point, the search level from 0.3 us, the count level from 9 us;
-* seeded gaussian noise in 5 ns steps from 9.5 us
+* VTHR: far below for the operating point, the search level from 0.3 us, the count level from 9 us,
+* with the seeded noise over the whole run
 vthrlevel thr_level 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr_trim} 9u {vthr_trim} 9.01u {vthr_count})
-vnoise noise_raw 0 dc 0 trrandom(2 5n 0 {sigma} 0)
-bthr thr_src 0 v = v(thr_level) + (time > 9.5u ? v(noise_raw) : 0)
+vnoise noise_raw 0 pwl(
+{noise}
++ )
+bthr thr_src 0 v = v(thr_level) + v(noise_raw)
 * power-on reset of the analog chain, 0.1 to 1.1 us
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
 * 50 MHz clock, 450 cycles: it stops once the search is done
@@ -71,7 +80,7 @@ vstart start 0 pwl(0 0 2u 0 2.0005u {vdd} 2.04u {vdd} 2.0405u 0)
 .control
 save v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
 tran 0.5n 29u 0 5n
-wrdata channel.txt v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
+wrdata {wave} v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
 echo "main done 1"
 .endc
 .end
@@ -82,11 +91,6 @@ def sensor_line():
     slots = " ".join(f"q{index} = {charge} t{index} = {start:.3g}".replace(" = ", "=")
                      for index, (start, charge) in enumerate(PULSES, start=1))
     return f"xsensor in 0 sensor ileak=0 {slots}"
-
-
-def noise_sigma(noise_v):
-    """trrandom sigma that leaves noise_v rms after the 10 ns VTHR filter (held 5 ns samples)."""
-    return noise_v / np.sqrt(np.tanh(SAMPLE_S / (2 * FILTER_S)))
 
 
 def measure(root):
@@ -105,17 +109,30 @@ def measure(root):
         raise BenchError(f"levels out of reach: baseline {baseline} V, trip {trip} V, peak {peak} V")
     vthr_trim, vthr_count = trip + HALF_LSB_V, trip - peak
     noise_v = runner.run(NOISE, "quiet", vthr=0.2, **code_bits(16))[0]["noise_v"]
+    frequency, density = read_spectrum(folder / "noise_spectrum.txt")
     figure("vthr_trim_v", vthr_trim)
     figure("vthr_count_v", vthr_count)
     figure("noise_mv", 1e3 * noise_v)
 
     edits = [("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", sensor_line()),
              ("rrst rst 0 1k", "rrst rst_src rst 1k")]
-    # the main deck brings its own reset source
-    runner.run(MAIN, "main", edits=edits, vthr_trim=vthr_trim, vthr_count=vthr_count,
-               sigma=noise_sigma(noise_v))
+    total = 0
+    for seed in SEEDS:
+        samples = int(RUN_S / SAMPLE_S) + 1
+        series = noise_series(frequency, density, SAMPLE_S, samples, seed, filter_s=FILTER_S)
+        # rms as the comparator sees it, behind the VTHR filter
+        seen = noise_series(frequency, density, SAMPLE_S, samples, seed)
+        figure(f"noise_seed{seed}_mv", 1e3 * float(np.std(seen)))
+        # the main deck brings its own reset source
+        runner.run(MAIN, "main", edits=edits, vthr_trim=vthr_trim, vthr_count=vthr_count,
+                   noise=pwl(series, SAMPLE_S), wave=f"channel_seed{seed}.txt")
+        total += seed_errors(folder / f"channel_seed{seed}.txt", vdd, seed)
+    figure("errors", total)
 
-    wave = read_columns(folder / "channel.txt", ["hit"] + BITS + ["done", "sampling"])
+
+def seed_errors(path, vdd, seed):
+    """Wrong trim decisions and wrong counts of one seed's run."""
+    wave = read_columns(path, ["hit"] + BITS + ["done", "sampling"])
     if wave["done"][-1] < vdd / 2:
         raise BenchError("the trim search never finished")
     trials = decisions(wave, vdd)
@@ -126,10 +143,10 @@ def measure(root):
     after = wave["time"] >= COUNT_FROM_S
     edges = rising_edges(wave["time"][after], wave["hit"][after], 0.3 * vdd, 0.7 * vdd)
     counting = count_errors(edges, [(start, charge > THRESHOLD_E) for start, charge in PULSES], WINDOW_S)
-    figure("trim_code", final)
-    figure("trim_errors", trim)
-    figure("count_errors", counting)
-    figure("errors", trim + counting)
+    figure(f"trim_code_seed{seed}", final)
+    figure(f"trim_errors_seed{seed}", trim)
+    figure(f"count_errors_seed{seed}", counting)
+    return trim + counting
 
 
 if __name__ == "__main__":

@@ -30,6 +30,8 @@ rrst rst 0 1k
 xsensor in 0 sensor ileak=0 q1={charge} t1=0.25u
 xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel
 chit hit 0 10f
+* the baseline holder keeps the shaper output at VREF_SH
+.nodeset v(xch.sh_out)=0.75
 """
 
 STATIC_CODE = """
@@ -95,6 +97,8 @@ NOISE = """goukev channel run: output noise at rest
 .control
 op
 noise v(xch.sh_out) vrefcsa dec 20 1 10g
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let total = onoise_total
 echo "quiet noise_v $&total"
@@ -108,10 +112,10 @@ TRIAL = """goukev channel run: threshold trial
 {static}
 .control
 save v(xch.sh_out) v(hit) v(vdd)
-tran 0.1n 0.5u 0 1n
+tran 0.1n 0.4u 0 1n
 meas tran base find v(xch.sh_out) at=0.24u
-meas tran low min v(xch.sh_out) from=0.25u to=0.5u
-meas tran hmax max v(hit) from=0.25u to=0.5u
+meas tran low min v(xch.sh_out) from=0.25u to=0.4u
+meas tran hmax max v(hit) from=0.25u to=0.4u
 meas tran supply find v(vdd) at=0.24u
 echo "trial base_v $&base hmax_v $&hmax vdd_v $&supply low_v $&low"
 .endc
@@ -166,16 +170,24 @@ def code_bits(code):
     return {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
+def trip_point(runner, baseline, code, span=0.01):
+    """VTHR at which HIT rises as VTHR ramps slowly up across the baseline, at a static code."""
+    ramp = f"pwl(0 0.2 0.2u 0.2 0.5u {baseline - span} 4.5u {baseline + span})"
+    trip = runner.run(RAMP, "ramp", vthr_source=ramp, **code_bits(code))[0]["trip_v"]
+    if not baseline - span < trip < baseline + span:
+        raise BenchError(f"code {code} trips at {trip} V, outside {baseline - span:.4f}..{baseline + span:.4f} V")
+    return trip
+
+
 def nominal_levels(runner):
-    """VTHR for the search (1/2 LSB past the rising trip point of code 10000) and for 4,000 e-."""
+    """Baseline, rising trip point of code 10000 and the 4,000 e- peak, without mismatch."""
     baseline = runner.run(OPERATING, "idle", vthr=0.2, **code_bits(16))[0]["baseline_v"]
-    ramp = f"pwl(0 0.2 0.2u 0.2 0.5u {baseline - 0.01} 4.5u {baseline + 0.01})"
-    trip = runner.run(RAMP, "ramp", vthr_source=ramp, **code_bits(16))[0]["trip_v"]
+    trip = trip_point(runner, baseline, 16)
     trial = runner.run(TRIAL, "trial", vthr=0.2, charge=THRESHOLD_E, **code_bits(16))[0]
     peak = trial["base_v"] - trial["low_v"]
-    if not baseline - 0.01 < trip < baseline + 0.01 or peak <= 0:
-        raise BenchError(f"nominal levels out of reach: baseline {baseline} V, trip {trip} V, peak {peak} V")
-    return trip + HALF_LSB_V, trip - peak
+    if peak <= 0:
+        raise BenchError(f"nominal peak of {THRESHOLD_E} e- is {peak} V")
+    return baseline, trip, peak
 
 
 

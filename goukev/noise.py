@@ -21,6 +21,10 @@ LINES = ["vbp", "vcp", "vbn", "vcn", "vbk", "vbd"]
 COPY_EDITS = [("iref vdd iref 1u", ""), ("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", ""),
               ("xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel", ""), ("chit hit 0 10f", "")]
 
+
+def copy_edits(output):
+    return COPY_EDITS + [("v(xch.sh_out)=", f"v({output})=")]
+
 WHOLE = """goukev noise run: whole channel
 {header}
 {fixture}
@@ -190,9 +194,9 @@ def measure(root):
     frequency, density = spectrum_total(folder, "spectrum_whole_1na.txt", whole)
 
     bias = {line: levels[f"{line}_v"] for line in LINES}
-    front = runner.run(QUIET_BIAS, "noise", spectrum="spectrum_quiet_bias.txt", edits=COPY_EDITS, **bias, **code)[0]["noise_v"]
+    front = runner.run(QUIET_BIAS, "noise", spectrum="spectrum_quiet_bias.txt", edits=copy_edits("sh_q"), **bias, **code)[0]["noise_v"]
     spectrum_total(folder, "spectrum_quiet_bias.txt", front)
-    shaper = runner.run(SHAPER, "noise", spectrum="spectrum_shaper.txt", csa=levels["csa_v"], edits=COPY_EDITS,
+    shaper = runner.run(SHAPER, "noise", spectrum="spectrum_shaper.txt", csa=levels["csa_v"], edits=copy_edits("sh_s"),
                         **bias, **code)[0]["noise_v"]
     shaper_frequency, shaper_density = spectrum_total(folder, "spectrum_shaper.txt", shaper)
 

@@ -5,6 +5,7 @@ from goukev.counting import count_errors
 from goukev.gain import slope_uv_per_ke
 from goukev.leakage import largest_shift_e, thresholds_by_leakage
 from goukev.linearity import inl_pct
+from goukev.noisegen import noise_series
 from goukev.noise import band_name, band_rms, decade_bands, enc_e, leakage_share, read_spectrum, remainder
 from goukev.recovery import reading_error_pct, residual_pct
 from goukev.runlog import BenchError, check_operating_point, records
@@ -12,6 +13,7 @@ from goukev.settle import settle_time
 from goukev.stability import overshoot, phase_margin_deg
 from goukev.threshold import bisect, threshold_from_trials
 from goukev.trimcheck import trim_errors
+from goukev.trim import predicted_threshold_e
 from goukev.waves import rising_edges
 
 
@@ -295,3 +297,53 @@ def test_a_step_record_without_a_plateau_is_refused():
         overshoot(time[:500], np.full(500, 0.75), 100e-9)
     with pytest.raises(BenchError):
         phase_margin_deg(1.2)
+
+
+# TRIMMED THRESHOLD PREDICTION
+def test_a_higher_trip_point_needs_more_charge():
+    # 48 mV for 4,000 e-: 12 uV/e-, so 1.2 mV more trip is 100 e- more
+    assert predicted_threshold_e(4500, 0.7512, 0.7500, 48e-3, 4000) == pytest.approx(4600)
+    assert predicted_threshold_e(4500, 0.7500, 0.7512, 48e-3, 4000) == pytest.approx(4400)
+    assert predicted_threshold_e(4500, 0.7512, 0.7500, 96e-3, 4000) == pytest.approx(4550)
+
+
+def test_a_prediction_needs_a_gain():
+    with pytest.raises(BenchError):
+        predicted_threshold_e(4500, 0.75, 0.75, 0, 4000)
+
+
+# SEEDED NOISE
+def test_seeded_noise_has_the_spectrum_rms_and_repeats():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    density = np.full_like(frequency, 100e-9)
+    series = noise_series(frequency, density, 5e-9, 200000, seed=1)
+    # flat 100 nV/sqrt(Hz) from 1 kHz to the 100 MHz Nyquist limit
+    assert np.std(series) == pytest.approx(100e-9 * np.sqrt(1e8), rel=0.03)
+    assert np.std(noise_series(frequency, 2 * density, 5e-9, 200000, seed=1)) == pytest.approx(2 * np.std(series), rel=1e-9)
+    assert np.array_equal(series, noise_series(frequency, density, 5e-9, 200000, seed=1))
+    assert not np.array_equal(series, noise_series(frequency, density, 5e-9, 200000, seed=2))
+
+
+def test_seeded_noise_puts_its_power_where_the_spectrum_does():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    low = np.where(frequency < 1e6, 1e-6, 1e-9)
+    series = noise_series(frequency, low, 5e-9, 200000, seed=3)
+    # nearly all of the power lies below 1 MHz: the series barely moves from one sample to the next
+    assert np.std(np.diff(series)) < 0.1 * np.std(series)
+
+
+def test_pre_emphasis_raises_only_the_fast_part():
+    frequency = np.geomspace(1e3, 1e8, 101)
+    density = np.full_like(frequency, 100e-9)
+    plain = noise_series(frequency, density, 5e-9, 200000, seed=1)
+    emphasised = noise_series(frequency, density, 5e-9, 200000, seed=1, filter_s=10e-9)
+    assert np.std(emphasised) > 1.5 * np.std(plain)
+
+
+def test_seeded_noise_refuses_a_garbled_spectrum():
+    with pytest.raises(BenchError):
+        noise_series([1e6, 1e3], [1e-9, 1e-9], 5e-9, 100, seed=1)
+    with pytest.raises(BenchError):
+        noise_series([1e3, 1e6], [1e-9, -1e-9], 5e-9, 100, seed=1)
+    with pytest.raises(BenchError):
+        noise_series([1e3, 1e6], [1e-9, 1e-9], 5e-9, 1000, seed=1, span_s=1e-6)
