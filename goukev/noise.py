@@ -19,11 +19,21 @@ EXCESS = 1.01
 LINES = ["vbp", "vcp", "vbn", "vcn", "vbk", "vbd"]
 # the copies keep the bench's supply, references and VTHR, but not the channel and its sensor
 COPY_EDITS = [("iref vdd iref 1u", ""), ("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", ""),
-              ("xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel", ""), ("chit hit 0 10f", "")]
+              ("xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel", ""), ("chit hit 0 10f", ""),
+              (".nodeset v(xch.sh_out)=0.75", "")]
+
+def spectrum_run(output):
+    """.noise at one output: its spectrum to a file, its total to the log."""
+    return f"""noise v({output}) vrefcsa {SPAN}
+setplot noise1
+wrdata {{spectrum}} onoise_spectrum
+setplot noise2
+let total = onoise_total
+echo "noise noise_v $&total"
+"""
 
 
-def copy_edits(output):
-    return COPY_EDITS + [("v(xch.sh_out)=", f"v({output})=")]
+QUIET_LINES = "".join(f"vquiet_{line} {line}_q 0 {{{line}}}\n" for line in LINES)
 
 WHOLE = """goukev noise run: whole channel
 {header}
@@ -32,13 +42,7 @@ WHOLE = """goukev noise run: whole channel
 .control
 op
 echo "levels """ + " ".join(f"{line}_v $&v(xch.{line})" for line in LINES) + """ csa_v $&v(xch.csa_out)"
-noise v(xch.sh_out) vrefcsa """ + SPAN + """
-setplot noise1
-wrdata {spectrum} onoise_spectrum
-setplot noise2
-let total = onoise_total
-echo "noise noise_v $&total"
-destroy all
+""" + spectrum_run("xch.sh_out") + """destroy all
 save v(xch.sh_out)
 tran 0.1n 0.5u 0 0.2n
 meas tran base find v(xch.sh_out) at=0.24u
@@ -53,18 +57,12 @@ echo "gain peak_v $&peak"
 QUIET_BIAS = """goukev noise run: front end on noiseless bias lines
 {header}
 {fixture}
-""" + "".join(f"vquiet_{line} {line}_q 0 {{{line}}}\n" for line in LINES) + """
+""" + QUIET_LINES + """
 xsensor_q in_q 0 sensor ileak=""" + LEAKAGE + """
 xfe_q vdd 0 in_q vref_csa vref_sh vthr 0 vdd 0 0 0 0 csa_q sh_q hit_q """ + " ".join(f"{line}_q" for line in LINES) + """ frontend
 .control
 op
-noise v(sh_q) vrefcsa """ + SPAN + """
-setplot noise1
-wrdata {spectrum} onoise_spectrum
-setplot noise2
-let total = onoise_total
-echo "noise noise_v $&total"
-.endc
+""" + spectrum_run("sh_q") + """.endc
 .end
 """
 
@@ -72,7 +70,7 @@ echo "noise noise_v $&total"
 SHAPER = """goukev noise run: shaper alone on noiseless bias lines
 {header}
 {fixture}
-""" + "".join(f"vquiet_{line} {line}_q 0 {{{line}}}\n" for line in LINES) + """
+""" + QUIET_LINES + """
 vcsa_s csa_s 0 {csa}
 xshaper_s vdd 0 csa_s sh_s vref_sh 0 vbp_q vcp_q vbn_q vcn_q shaper
 xwire_s sh_s 0 cparasitic C=5f
@@ -82,13 +80,7 @@ xwtp_s trimp_s 0 cparasitic C=2f
 xwtn_s trimn_s 0 cparasitic C=2f
 .control
 op
-noise v(sh_s) vrefcsa """ + SPAN + """
-setplot noise1
-wrdata {spectrum} onoise_spectrum
-setplot noise2
-let total = onoise_total
-echo "noise noise_v $&total"
-.endc
+""" + spectrum_run("sh_s") + """.endc
 .end
 """
 
@@ -194,9 +186,9 @@ def measure(root):
     frequency, density = spectrum_total(folder, "spectrum_whole_1na.txt", whole)
 
     bias = {line: levels[f"{line}_v"] for line in LINES}
-    front = runner.run(QUIET_BIAS, "noise", spectrum="spectrum_quiet_bias.txt", edits=copy_edits("sh_q"), **bias, **code)[0]["noise_v"]
+    front = runner.run(QUIET_BIAS, "noise", spectrum="spectrum_quiet_bias.txt", edits=COPY_EDITS, **bias, **code)[0]["noise_v"]
     spectrum_total(folder, "spectrum_quiet_bias.txt", front)
-    shaper = runner.run(SHAPER, "noise", spectrum="spectrum_shaper.txt", csa=levels["csa_v"], edits=copy_edits("sh_s"),
+    shaper = runner.run(SHAPER, "noise", spectrum="spectrum_shaper.txt", csa=levels["csa_v"], edits=COPY_EDITS,
                         **bias, **code)[0]["noise_v"]
     shaper_frequency, shaper_density = spectrum_total(folder, "spectrum_shaper.txt", shaper)
 
