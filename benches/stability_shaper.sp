@@ -1,8 +1,8 @@
-goukev stability_shaper: loop gain of the shaper in the channel, and the overshoot of a charge step at its summing node
+goukev stability_shaper: loop gain of the shaper in the channel by injection at VREF_SH, the OTA's DC gain, and a charge step at its summing node
 * The loop closes inside the cell. The AC source drives VREF_SH, the OTA's non-inverting input,
 * and T = v(SUM) / (v(VREF_SH) - v(SUM)). The channel loads the loop as in use: the csa drives IN,
-* and the comparator sits 10 mV from its threshold with the DAC at 10000. The second figure
-* comes from the overshoot of OUT after 80 aC is injected into the summing node.
+* and the comparator sits 10 mV from its threshold with the DAC at 10000. OUT's response to 80 aC
+* injected into the summing node is written for the step figure.
 .include benches/defaults.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-5

@@ -140,8 +140,6 @@ class Runner:
         shutil.copy(logic, self.folder / "trim_search.vvp")
 
     def run(self, template, tag, **values):
-        self.count += 1
-        deck = self.folder / f"run_{self.count:02d}.sp"
         fixture = FIXTURE.format(root=self.root, vdd=self.vdd, charge=values.pop("charge", 0))
         for old, new in values.pop("edits", []):
             if old not in fixture:
@@ -151,8 +149,19 @@ class Runner:
         source = values.pop("vthr_source", f"pwl(0 0.2 0.1u 0.2 0.15u {values.get('vthr', 0.2)})")
         levels = {f"bit{bit}": self.vdd * values.get(f"bit{bit}", 0) for bit in range(5)}
         static = STATIC_CODE.format(vthr_source=source, **levels)
-        deck.write_text(template.format(header=self.header, fixture=fixture, static=static, root=self.root,
-                                        vdd=self.vdd, half=self.vdd / 2, low=0.3 * self.vdd, high=0.7 * self.vdd, **values))
+        return self.execute(template.format(header=self.header, fixture=fixture, static=static, root=self.root,
+                                            vdd=self.vdd, half=self.vdd / 2, low=0.3 * self.vdd, high=0.7 * self.vdd,
+                                            **values), tag)
+
+    def deck(self, path, tag):
+        """A project deck as it stands, with the run's header after its title line."""
+        title, _, rest = Path(path).read_text().partition("\n")
+        return self.execute(f"{title}\n{self.header}\n{rest}", tag)
+
+    def execute(self, text, tag):
+        self.count += 1
+        deck = self.folder / f"run_{self.count:02d}.sp"
+        deck.write_text(text)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         deck.with_suffix(".log").write_text(log)

@@ -1,9 +1,21 @@
-"""Second figure of the stability benches: the phase margin that the overshoot of a charge step implies."""
+"""Stability benches of the csa and shaper loops, in the channel: the project deck (csa: return ratio
+from two-port admittances; shaper: injection at VREF_SH, and the OTA's DC gain), Tian's probe in a
+copy of the cell, and the phase margin that the overshoot of a charge step implies.
+
+The csa's row takes the two-port figure and the shaper's the probe's: injection at the OTA's
+non-inverting input reads the shaper's margin high (design notes, "Loop gain where no series probe
+fits")."""
 import math
+import os
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
-from goukev.runlog import BenchError, figure, main, records, run_folder
+from goukev.cosim import Runner, command
+from goukev.probe import probe_margin
+from goukev.runlog import BenchError, NUMBER, figure, records
 from goukev.waves import read_columns
 
 PEAK_WINDOW_S = 30e-9
@@ -47,17 +59,39 @@ def phase_margin_deg(fraction):
     return math.degrees(math.atan2(2 * damping, math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
 
 
-def measure(text):
-    rows = records(text, "step")
-    if len(rows) != 1:
-        raise BenchError("expected one 'step' line")
-    wave = read_columns(run_folder() / "step.txt", ["out"])
-    fraction = overshoot(wave["time"], wave["out"], rows[0]["start_s"])
-    figure("overshoot_pct", 100 * max(fraction, 0.0))
-    figure("pm_step_deg", phase_margin_deg(max(fraction, 0.0)))
+def printed(log):
+    """The deck's own figures, 'name = value'."""
+    return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", log, re.M)}
+
+
+def measure(root, cell):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    runner = Runner(folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                    float(os.environ["SIGNOFF_VDD"]))
+    start = runner.deck(root / "benches" / f"stability_{cell}.sp", "step")[0]["start_s"]
+    figures = printed(runner.log)
+    if "pm_deg" not in figures:
+        raise BenchError(f"the stability_{cell} deck printed no pm_deg")
+    wave = read_columns(folder / "step.txt", ["out"])
+    fraction = max(overshoot(wave["time"], wave["out"], start), 0.0)
+    probe, crossover = probe_margin(runner, root, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), cell)
+
+    if cell == "shaper":
+        figures["pm_injection_deg"] = figures.pop("pm_deg")
+        figures["pm_deg"] = probe
+    else:
+        figures["pm_probe_deg"] = probe
+    figures["probe_crossover_mhz"] = crossover / 1e6
+    figures["overshoot_pct"] = 100 * fraction
+    figures["pm_step_deg"] = phase_margin_deg(fraction)
+    for name, value in figures.items():
+        figure(name, value)
     if fraction < NO_OVERSHOOT:
         print("no overshoot: pm_step_deg is the critically damped margin, a lower bound")
 
 
 if __name__ == "__main__":
-    main(measure)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("csa", "shaper"):
+        print("usage: python3 -m goukev.stability csa|shaper", file=sys.stderr)
+        sys.exit(2)
+    command(lambda root: measure(root, sys.argv[1]), f"stability_{sys.argv[1]}")

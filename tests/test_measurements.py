@@ -10,7 +10,8 @@ from goukev.noise import band_name, band_rms, decade_bands, enc_e, leakage_share
 from goukev.recovery import reading_error_pct, residual_pct
 from goukev.runlog import BenchError, check_operating_point, records
 from goukev.settle import settle_time
-from goukev.stability import overshoot, phase_margin_deg
+from goukev.probe import channel_with, probed_copy
+from goukev.stability import overshoot, phase_margin_deg, printed
 from goukev.threshold import bisect, threshold_from_trials
 from goukev.trimcheck import trim_errors
 from goukev.trim import predicted_threshold_e
@@ -347,3 +348,50 @@ def test_seeded_noise_refuses_a_garbled_spectrum():
         noise_series([1e3, 1e6], [1e-9, -1e-9], 5e-9, 100, seed=1)
     with pytest.raises(BenchError):
         noise_series([1e3, 1e6], [1e-9, 1e-9], 5e-9, 1000, seed=1, span_s=1e-6)
+
+
+# LOOP PROBE
+CELL = """* other cells
+.subckt amp VDD VSS IN OUT
+XM1 OUT IN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM2 OUT IN VDD VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
+XM3 X OUT VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XC1 IN OUT cap_cmim w=1.826e-6 l=1.826e-6 m=1
+.ends amp
+.subckt other A
+XM9 A IN A A sg13_lv_nmos w=1u l=1u ng=1 m=1
+.ends other
+"""
+
+
+def test_probed_copy_moves_only_the_gates_on_the_summing_net():
+    copy = probed_copy(CELL, "amp", "IN").splitlines()
+    assert copy[0] == ".subckt amp_probed VDD VSS IN OUT"
+    assert copy[1].split()[:3] == ["XM1", "OUT", "probe_gate"]
+    assert copy[2].split()[:3] == ["XM2", "OUT", "probe_gate"]
+    assert copy[3].split()[:3] == ["XM3", "X", "OUT"]
+    assert copy[4].startswith("XC1 IN OUT")
+    # the series source runs from the network's side to the gate, the current source into the network's side
+    assert "vprobe IN probe_gate dc 0 ac 1" in copy and "iprobe 0 IN dc 0 ac 0" in copy
+    assert copy[-1] == ".ends amp"
+    assert "XM9" not in "\n".join(copy)
+
+
+def test_probed_copy_refuses_a_missing_cell_or_gate():
+    with pytest.raises(BenchError):
+        probed_copy(CELL, "shaper", "IN")
+    with pytest.raises(BenchError):
+        probed_copy(CELL, "amp", "SUM")
+
+
+def test_the_channel_takes_the_probed_copy_once():
+    channel = "xcsa VDD VSS IN OUT csa\nxcsum OUT VSS cap_cmim\nxshaper OUT SH shaper\n"
+    assert channel_with(channel, "csa").splitlines()[0] == "xcsa VDD VSS IN OUT csa_probed"
+    assert channel_with(channel, "shaper").splitlines()[2] == "xshaper OUT SH shaper_probed"
+    with pytest.raises(BenchError):
+        channel_with(channel, "comparator")
+
+
+def test_deck_figures_are_read_by_name():
+    log = "pm_deg = 62.5\nnoise v(out)\ncrossover_mhz = 2.1e+01\nstep start_s 1e-7\n"
+    assert printed(log) == {"pm_deg": 62.5, "crossover_mhz": 21.0}
