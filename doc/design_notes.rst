@@ -236,3 +236,40 @@ ngspice lowercases the co-simulation's path
    logic and zero co-simulator ports. Cause: ngspice lowercases the d_cosim argument, so an
    absolute path with capitals points nowhere. Fix: the command benches copy the compiled logic
    beside their decks and name it relatively. Run: bash .ci/run on a clean clone.
+
+Noise copies in one deck lost the operating point
+   Seen: with the front end on noiseless bias lines and the shaper alone placed beside the channel
+   in one noise deck, every operating point fell back to a transient one and the ENC read 7.2 mV
+   of output noise instead of 2.5 mV. Cause: one Newton solution for three loosely coupled copies
+   of high-impedance circuits; the channel alone converges. Fix: the noise bench became a command
+   bench that runs each copy in its own deck with its own operating point, the copies' bias lines
+   from DC sources at the whole channel's levels. Run: noise, tt.
+
+Shaper loop gain read high by injection at VREF_SH
+   Seen: in the channel, the injection method gave 67.3 deg at 21.4 MHz, Tian's probe in a copy of
+   the shaper 62.1 deg at 19.7 MHz and the step overshoot (8.5 %) 60.3 deg; for the csa the
+   two-port method and the probe agreed within 0.1 deg (69.5 and 69.6 deg at 49.5 MHz). Cause: the
+   injection method takes the OTA's output as a function of its differential input only, while
+   the common mode moves with the injected VREF_SH. Fix: the shaper's row takes the probe's figure
+   and prints the injection method's beside it. Run: stability_shaper and stability_csa, tt, first
+   cut.
+
+Count bench with pulses near its thresholds
+   Seen: with pulses 15 % either side of 4,000 and 30,000 e-, the first cut missed one pulse in
+   each of the two trains around 4,000 e- at tt (count_errors 2). Cause: VTHR sits at the
+   4,000 e- peak, and a 4,600 e- pulse stays 7 mV or less past it for about 30 ns, shorter than
+   the first comparator's delay. Fix: the comparator's delay (open in the first cut). Run: count, tt.
+
+A comparator firing near the baseline stops the transient
+   Seen: with VTHR 5 mV under the baseline, the linearity transient stopped with "timestep too
+   small" at node iref about 0.8 us after a pulse that fired the comparator. Cause: not isolated in
+   the first cut's comparator. Fix: open with the comparator. Run: linearity, tt.
+
+Operating points that depend on the starting guess
+   Seen: the channel's operating point fell back to a transient one in a trim sample at code 10000,
+   in the stability_csa bench at 1 nA with VTHR near threshold, and in the channel bench's second
+   noise seed, whose only difference from the first is the noise sample at t = 0. Cause: several
+   high-impedance nodes of the first cut. Fix, in part: a nodeset at the shaper output equal to
+   VREF_SH, where the baseline holder keeps it, made the trim sample and the stability bench
+   converge; the same nodeset in the shaper-alone noise copy made it fail, so the copies do without.
+   Run: trim sample 1 (dev), stability_csa and noise, tt.
