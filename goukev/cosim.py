@@ -30,8 +30,9 @@ rrst rst 0 1k
 xsensor in 0 sensor ileak=0 q1={charge} t1=0.25u
 xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel
 chit hit 0 10f
-* the baseline holder keeps the shaper output at VREF_SH
-.nodeset v(xch.sh_out)=0.75
+* Newton starts from the design's levels: the baseline holder keeps the shaper output at VREF_SH,
+* and the bench current's diode sits near 0.65 V (source stepping alone drives IREF above VDD)
+.nodeset v(xch.sh_out)=0.75 v(iref)=0.65
 """
 
 STATIC_CODE = """

@@ -20,7 +20,7 @@ LINES = ["vbp", "vcp", "vbn", "vcn", "vbk", "vbd"]
 # the copies keep the bench's supply, references and VTHR, but not the channel and its sensor
 COPY_EDITS = [("iref vdd iref 1u", ""), ("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", ""),
               ("xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel", ""), ("chit hit 0 10f", ""),
-              (".nodeset v(xch.sh_out)=0.75", "")]
+              (".nodeset v(xch.sh_out)=0.75 v(iref)=0.65", "")]
 
 def spectrum_run(output):
     """.noise at one output: its spectrum to a file, its total to the log."""
