@@ -141,6 +141,10 @@ class Runner:
         shutil.copy(logic, self.folder / "trim_search.vvp")
 
     def run(self, template, tag, **values):
+        return self.execute(self.prepare(template, **values), tag)
+
+    def prepare(self, template, **values):
+        """A deck from a template: the fixture with its edits, a static trim code and VTHR."""
         fixture = FIXTURE.format(root=self.root, vdd=self.vdd, charge=values.pop("charge", 0))
         for old, new in values.pop("edits", []):
             if old not in fixture:
@@ -150,23 +154,27 @@ class Runner:
         source = values.pop("vthr_source", f"pwl(0 0.2 0.1u 0.2 0.15u {values.get('vthr', 0.2)})")
         levels = {f"bit{bit}": self.vdd * values.get(f"bit{bit}", 0) for bit in range(5)}
         static = STATIC_CODE.format(vthr_source=source, **levels)
-        return self.execute(template.format(header=self.header, fixture=fixture, static=static, root=self.root,
-                                            vdd=self.vdd, half=self.vdd / 2, low=0.3 * self.vdd, high=0.7 * self.vdd,
-                                            **values), tag)
+        return template.format(header=self.header, fixture=fixture, static=static, root=self.root,
+                               vdd=self.vdd, half=self.vdd / 2, low=0.3 * self.vdd, high=0.7 * self.vdd, **values)
 
     def deck(self, path, tag):
         """A project deck as it stands, with the run's header after its title line."""
         title, _, rest = Path(path).read_text().partition("\n")
         return self.execute(f"{title}\n{self.header}\n{rest}", tag)
 
-    def execute(self, text, tag):
+    def simulate(self, text):
+        """One ngspice run of a deck; its name and log."""
         self.count += 1
         deck = self.folder / f"run_{self.count:02d}.sp"
         deck.write_text(text)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         deck.with_suffix(".log").write_text(log)
-        if result.returncode != 0 or re.search(r"^Error|fatal", log, re.M):
+        return deck, result.returncode, log
+
+    def execute(self, text, tag):
+        deck, returncode, log = self.simulate(text)
+        if returncode != 0 or re.search(r"^Error|fatal", log, re.M):
             raise BenchError(f"{deck.name} failed; see {deck.with_suffix('.log').name}")
         check_operating_point(log)
         self.log = log

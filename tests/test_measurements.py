@@ -10,6 +10,7 @@ from goukev.noise import band_name, band_rms, decade_bands, enc_e, leakage_share
 from goukev.recovery import reading_error_pct, residual_pct
 from goukev.runlog import BenchError, check_operating_point, records
 from goukev.settle import settle_time
+from goukev.operating import converged
 from goukev.probe import channel_with, probed_copy
 from goukev.stability import overshoot, phase_margin_deg, printed
 from goukev.threshold import bisect, threshold_from_trials
@@ -395,3 +396,11 @@ def test_the_channel_takes_the_probed_copy_once():
 def test_deck_figures_are_read_by_name():
     log = "pm_deg = 62.5\nnoise v(out)\ncrossover_mhz = 2.1e+01\nstep start_s 1e-7\n"
     assert printed(log) == {"pm_deg": 62.5, "crossover_mhz": 21.0}
+
+
+# OPERATING POINTS
+def test_an_operating_point_is_converged_failed_or_an_error():
+    assert converged("Doing analysis\npoint baseline_v 0.75\n")
+    assert not converged("Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(BenchError):
+        converged("Doing analysis\nsegmentation fault\n")
