@@ -17,8 +17,6 @@ set num_threads=1
 * a transient op would leave the slow Krummenacher filter anywhere, so a failed op stops the run
 optran 1 1 1 0 0 0
 alterparam leak = 1n
-alterparam vthr_idle = 0.74
-alterparam vthr = 0.74
 reset
 op
 let pair_vgs = v(vref_csa) - v(xch.xfe.xcsa.tail)

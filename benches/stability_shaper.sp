@@ -1,7 +1,7 @@
 goukev stability_shaper: loop gain of the shaper in the channel by injection at VREF_SH, the OTA's DC gain, and a charge step at its summing node
 * The loop closes inside the cell. The AC source drives VREF_SH, the OTA's non-inverting input,
 * and T = v(SUM) / (v(VREF_SH) - v(SUM)). The channel loads the loop as in use: the csa drives IN,
-* and the comparator sits 10 mV from its threshold with the DAC at 10000. OUT's response to 80 aC
+* and the comparator idles with the DAC at 10000. OUT's response to 80 aC
 * injected into the summing node is written for the step figure.
 .include benches/defaults.spice
 .include benches/fixture.spice
@@ -13,8 +13,6 @@ istep 0 xch.xfe.xshaper.sum pulse(0 {istep} 100n 0.1n 0.1n 0.2n 1)
 set num_threads=1
 * a transient op would leave the slow baseline holder anywhere, so a failed op stops the run
 optran 1 1 1 0 0 0
-alterparam vthr_idle = 0.74
-alterparam vthr = 0.74
 reset
 op
 print v(xch.sh_out) v(xch.xfe.xshaper.sum) v(vthr) v(hit)

@@ -1,6 +1,7 @@
 """Operating-point bench: the whole channel's DC operating point at reltol 1e-5, with the transient
-fallback turned off, over leakage, VTHR and trim code at the corner it runs at. Near its threshold
-the comparator sits in its high-gain region, and codes 00000 and 11111 load its preamp unevenly."""
+fallback turned off, over leakage and trim code at the corner it runs at, with VTHR far below the
+baseline as every bench starts it, and apart from those with VTHR near and above the baseline.
+Codes 00000 and 11111 load the comparator's preamp unevenly."""
 import itertools
 import os
 from pathlib import Path
@@ -9,8 +10,9 @@ from goukev.cosim import Runner, code_bits, command
 from goukev.runlog import BenchError, figure, records
 
 LEAKAGES = ("0", "1n", "2n")
-# far below the baseline, 10 mV under it, and above it
-VTHRS = (0.3, 0.74, 0.8)
+# far below the baseline, as the benches start; then 10 mV under it and above it
+VTHRS = (0.2, 0.3)
+NEAR = (0.74, 0.8)
 CODES = (0, 16, 31)
 FAILED = "operating point could not be simulated"
 
@@ -41,16 +43,16 @@ def converged(log):
 def measure(root):
     runner = Runner(Path(os.environ["SIGNOFF_DIR"]), root, os.environ["SIGNOFF_HEADER"],
                     os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-    failures = 0
-    for leakage, vthr, code in itertools.product(LEAKAGES, VTHRS, CODES):
-        text = runner.prepare(OPERATING, leakage=leakage, vthr=vthr, code=code, vthr_source=str(vthr),
-                              edits=[("ileak=0", f"ileak={leakage}")], **code_bits(code))
-        deck, _, log = runner.simulate(text)
-        if not converged(log):
-            failures += 1
-            print(f"no operating point: leakage {leakage}A, VTHR {vthr} V, code {code:05b} ({deck.name})")
-    figure("op_points", len(LEAKAGES) * len(VTHRS) * len(CODES))
-    figure("op_failures", failures)
+    for name, levels in (("op_failures", VTHRS), ("op_failures_near", NEAR)):
+        failures = 0
+        for leakage, vthr, code in itertools.product(LEAKAGES, levels, CODES):
+            text = runner.prepare(OPERATING, leakage=leakage, vthr=vthr, code=code, vthr_source=str(vthr),
+                                  edits=[("ileak=0", f"ileak={leakage}")], **code_bits(code))
+            deck, _, log = runner.simulate(text)
+            if not converged(log):
+                failures += 1
+                print(f"no operating point: leakage {leakage}A, VTHR {vthr} V, code {code:05b} ({deck.name})")
+        figure(name, failures)
 
 
 if __name__ == "__main__":

@@ -86,5 +86,5 @@ def probe_margin(runner, root, netlist, cell):
     if cell == "csa":
         edits.append(("ileak=0", "ileak=1n"))
     row = runner.run(PROBE, "probe", cell=cell, copy=probed_copy(netlist, cell, net), node=node,
-                     instance=instance, edits=edits, vthr_source="0.74", **code_bits(16))[0]
+                     instance=instance, edits=edits, vthr_source="0.3", **code_bits(16))[0]
     return row["pm_deg"], row["crossover_hz"]
