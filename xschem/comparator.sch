@@ -15,27 +15,27 @@ C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=VBN}
 T {Continuous-time comparator: NMOS weak-inversion preamp with diode loads with a weaker cross-coupled pair (bounded swing, no resistor), NMOS second stage, inverter.} -400 -800 0 0 0.3 0.3 {}
 T {HIT is high while IN is below VTHR; TRIMP/TRIMN sink the trim DAC currents from the preamp outputs.} -400 -770 0 0 0.3 0.3 {}
-T {Sized for about 3 uA at 1.08-1.32 V, 0-70 C, with IN and VTHR anywhere from 0.36 V to 0.80 V; hysteresis 4.4 mV, HIT rises at the trimmed threshold.} -400 -740 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input, 0.7 uA, weak inversion gm/ID 30; VGS 0.22 V (0.25 V at ss_cold) leaves the tail 0.1 V at IN 0.36 V; sigma(dVth) 1.7 mV} 60 -40 0 0 0.2 0.2 {}
+T {About 2.0 / 2.4 / 2.9 uA (ss_cold / tt / ff_hot, HIT high) at 1.08-1.32 V, 0-70 C, with VTHR from 0.32 V to 0.80 V; hysteresis 5-7.5 mV, delay at 5 mV overdrive below 20 ns.} -400 -740 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.75u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input, 0.5 uA, weak inversion; W/L 10.7 keeps V_GS near 0.26 V at ss_cold, so the tail stays near saturation with VTHR at 0.32 V; 6 um2 for sigma(dVth) 2.3 mV and about 11 fF at IN} 60 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M2 l=0.75u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {threshold side, matched to M1, separate instance} 420 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 340 0 0 0 {name=l6 sig_type=std_logic lab=VTHR}
 C {lab_pin.sym} 380 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M0 l=1u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {preamp tail 1.4 uA from VBN; sets gm1 21 uS, so the DAC step is I_LSB/gm1 = 0.74 mV} 780 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M0 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preamp tail 1 uA, the VBN reference unit; gm1 about 12 uS sets the trim step and the hysteresis together with their own VBN and VBD currents} 780 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode load, 0.44 uA of the 0.70 uA at balance; the diode bounds the swing: the low output falls only to VDD - VSG at the full tail current; L=0.5u keeps the gate load on the preamp outputs small (delay)} 1140 -40 0 0 0.2 0.2 {}
+T {diode load, about 0.45 uA; the diode bounds the swing of its output, so the preamp recovers within a few ns after an overdrive} 1140 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=TRIMP}
@@ -46,50 +46,50 @@ C {lab_pin.sym} 1460 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3X l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cross-coupled load, W ratio 0.6 to the diode: preamp gain (1+0.6)/(1-0.6) gm1/gm_load, about 4, set by a device ratio; loop gain 0.6 < 1, so no latch and no second operating point} 1860 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3X l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross-coupled load at 0.2 of the diode: preamp gain about 2.5 at a low output time constant; a larger ratio raised the gain but lifted the off side to VDD and put a Miller peak of 60-80 fF at IN} 1860 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=M4X l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=M4X l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cross-coupled load, matched to M3X} 2220 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 0 0 0 {name=l26 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 2180 30 0 1 {name=l27 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 2180 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M5 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage pair, 0.7 uA, gm/ID 24; its offset is divided by the preamp gain of 4} 2580 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M5 l=0.8u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage pair, 0.5 uA each; small, since its drain-gate overlap sees the whole OUT2 swing (Miller) and set most of the delay at 3u/1u} 2580 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 -30 0 1 {name=l29 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 2500 0 0 0 {name=l30 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 2540 30 0 1 {name=l31 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M6 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M6 l=0.8u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second stage pair, matched to M5} 60 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=NP}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M9 l=1u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage tail 1.4 uA from VBN, sets the OUT2 slew} 420 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage tail 1 uA from VBN, sets the OUT2 slew} 420 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 230 0 1 {name=l37 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 340 260 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 380 290 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M7 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode, VSG 0.40 V} 780 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M7 l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, small for the OUT2 load} 780 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 230 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 740 290 0 1 {name=l43 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 740 260 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=M8 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=M8 l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirror output} 1140 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 230 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 260 0 0 {name=l46 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 1100 290 0 1 {name=l47 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 1100 260 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=M15 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {level restorer, trips when OUT2 falls about 0.3 V below VDD, so OUT2 need not swing to mid-rail} 1500 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=M15 l=0.2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {level restorer, trips when OUT2 falls about 0.35 V (0.45 V at ss_cold) below VDD; small gate on OUT2} 1500 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 230 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 260 0 0 {name=l50 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 1460 290 0 1 {name=l51 sig_type=std_logic lab=Z}
@@ -124,8 +124,8 @@ C {lab_pin.sym} 380 490 0 1 {name=l69 sig_type=std_logic lab=HIT}
 C {lab_pin.sym} 340 520 0 0 {name=l70 sig_type=std_logic lab=ZB}
 C {lab_pin.sym} 380 550 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 520 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M11 l=14u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hysteresis current 85 nA from VBN; I_h/gm1 = 4.4 mV at the input; W=0.4u L=14u tracks gm1 over corners} 780 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=M11 l=14u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hysteresis current about 60 nA from VBN, 6 % of the tail: I_h/gm1 is 5.3-7.1 mV over corners and VTHR. One long device, since a series chain of VBN units left high-impedance nodes that stalled source stepping} 780 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 490 0 1 {name=l73 sig_type=std_logic lab=HX}
 C {lab_pin.sym} 700 520 0 0 {name=l74 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 550 0 1 {name=l75 sig_type=std_logic lab=VSS}
