@@ -13,7 +13,7 @@ C {iopin.sym} -400 -500 0 0 {name=p6 lab=TRIMN}
 C {opin.sym} -400 -480 0 0 {name=p7 lab=HIT}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=VBN}
-T {Continuous-time comparator: NMOS weak-inversion preamp with diode loads with a weaker cross-coupled pair (bounded swing, no resistor), NMOS second stage, inverter.} -400 -800 0 0 0.3 0.3 {}
+T {Continuous-time comparator: NMOS weak-inversion preamp with PMOS diode loads and a cross-coupled pair at 0.2 of their width, NMOS second stage, level restorer, inverters.} -400 -800 0 0 0.3 0.3 {}
 T {HIT is high while IN is below VTHR; TRIMP/TRIMN sink the trim DAC currents from the preamp outputs.} -400 -770 0 0 0.3 0.3 {}
 T {About 2.0 / 2.4 / 2.9 uA (ss_cold / tt / ff_hot, HIT high) at 1.08-1.32 V, 0-70 C, with VTHR from 0.32 V to 0.80 V; hysteresis 5-7.5 mV, delay at 5 mV overdrive below 20 ns.} -400 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.75u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode load, about 0.45 uA; the diode bounds the swing of its output, so the preamp recovers within a few ns after an overdrive} 1140 -40 0 0 0.2 0.2 {}
+T {diode load, about 0.45 uA at balance; 1.25 um2 for matching, its gate is most of the preamp output load} 1140 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=TRIMP}
