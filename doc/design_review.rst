@@ -97,3 +97,179 @@ means the covering row is on the pending list with its figure.
        uses them for every sample; a sample whose search ends at 00000 or 11111 gives no trimmed
        threshold, so the row fails. Run C2: 70.7 e- after trim over 21 samples, 349 e- before.
      - ``trim`` bench, rows thr_dispersion and thr_dispersion_untrimmed
+
+Second round and the revised plan
+---------------------------------
+
+The first cut was read again with its netlists, benches and one ``.noise`` run split by decade
+(findings DR10 to DR16), and the revised plan was worked through by hand and with a behavioural
+model of the ideal chain (DR17 to DR22). Runs named here are ``signoff sim`` runs of the
+schematic at the corner given; "dev" runs are decks outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR10
+     - The first cut's shaper DC path meets 0.1 to 0.8 pA of summing-node leakage: the baseline
+       sits up to 54 mV off, drifts for milliseconds after RST, and its time constant falls to
+       33 us at ff_hot (recovery_reading 29.7 %).
+     - serious
+     - An amplified, bounded-current baseline holder in the shaper (review H1 to H8 below),
+       boosted during RST. Its own share of the pile-up reading is about 0.25 % (dev decks).
+     - ``startup`` and ``recovery`` at every corner; the noise bench's shaper share
+   * - DR11
+     - The noise budget had no line for the DC path or the bias lines, and the bench integrated
+       from 100 Hz, above the DC path's own corner.
+     - serious
+     - ``.noise`` from 1 Hz; the noise bench prints the ENC in each decade and the shares of the
+       leakage, the bias lines, the shaper and the csa from diagnostic copies of the channel,
+       each run alone.
+     - ``noise`` bench, row enc
+   * - DR12
+     - The search decides each bit from one look of about 0.2 us, so noise below 1 MHz frozen in
+       a look moves the trim by about 1.6 LSB.
+     - serious
+     - The channel bench now adds noise drawn from this corner's ``.noise`` spectrum over the
+       whole run, the trim included, with two seeds. The logic that counts hits over many looks
+       spread in time is not built yet and is on the pending list.
+     - ``channel``; the logic bench when built
+   * - DR13
+     - Shaper OTA fold sources below the tail slew full-scale pulses.
+     - serious
+     - Fold sources of 3.4 to 3.7 uA against a 3.1 to 3.6 uA tail (shaper, first pass).
+     - ``linearity`` at every corner, comparator near the baseline
+   * - DR14
+     - The stability benches loaded the shaper with 5 fF; its printed margin did not describe
+       the channel's loop.
+     - serious
+     - Both stability benches run in the channel. Each prints a second method: Tian's probe in a
+       copy of the cell and the margin implied by a step's overshoot. The probe and the
+       two-port method agree within 0.2 deg for the csa; the shaper's injection method read
+       5 deg high, so its row takes the probe. The comparator idles during these runs, because
+       the operating point with VTHR near the baseline is not found yet.
+     - ``stability_csa``, ``stability_shaper``, every corner
+   * - DR15
+     - Hysteresis below 3 times the rms noise at the comparator input lets slow trailing edges
+       count twice.
+     - serious
+     - Hysteresis 5.3 to 7.1 mV at every corner (comparator, dev decks). Against the present
+       2.5 mV of noise that is 2.1 to 2.8 times; it reaches 3 times only once the ENC meets its
+       row.
+     - ``channel`` with noise and pulses near threshold
+   * - DR16
+     - Benches with slack: count pulses far from threshold, one noise seed, VTHR railed in the
+       linearity and gain benches.
+     - minor
+     - Count pulses 15 % either side of both thresholds; channel pulses at 3,400 and 4,600 e- and
+       two seeds; linearity and gain place VTHR 5 mV under the baseline.
+     - ``count``, ``channel``, ``linearity``, ``gain``
+   * - DR17
+     - The holder stays saturated for 1.5 to 2 us after full scale and moves its bound current
+       plus the leakage all that time.
+     - serious
+     - 6:4 shaper units (Cfsh 20 fF); the holder's source is bounded to 1 to 2.4 pA, and OUT moves
+       +0.05 mV at 3 us after full scale (limit 0.38 mV, dev decks, three corners).
+     - ``recovery`` at every corner, 0 and 2 nA
+   * - DR18
+     - A 40 pA injector budget moves the csa output by 61 to 78 e- at 3 us.
+     - serious
+     - Budget 5 pA. Open: the injector moves 24 to 29 pA (csa, first pass, dev decks).
+     - ``recovery`` at every corner
+   * - DR19
+     - The holder's amplifier adds its own noise.
+     - minor
+     - Amplifier at about 0.1 uA. Open: the holder's share is 16 to 65 e- against 20 e-.
+     - ``noise`` bench, shaper share
+   * - DR20
+     - Pair and injector together cannot go below the pair's own floor of 62 to 69 e-.
+     - minor
+     - Budget 70 e- with the injector degenerated. Open: the injector alone gives 94 e-, and four
+       ways to degenerate it failed (design notes, "Injector noise").
+     - ``noise`` bench
+   * - DR21
+     - Shorting OUT to the summing node during RST leaves an offset step at the release.
+     - minor
+     - The short is gone; the holder's tail is boosted during RST. Open: the release still moves
+       OUT by 1.4 to 1.9 mV (H2).
+     - ``startup``
+   * - DR22
+     - 37 uA at 1.2 V is 44.4 uW, over a 44 uW budget.
+     - minor
+     - Budget 45 uW. The channel draws 29 to 34 uW.
+     - ``power``
+
+Review of the baseline holder
+-----------------------------
+
+The shaper's holder is not the plan's circuit: its pair runs at nA and a PMOS mirror divides its
+output about 1,000 to 1 into the summing node, with a separate pA sink. One review, given only the
+specification, the plan and the netlist, worked it through by hand and with ngspice runs of the
+cell with the bias cell at tt, ss_cold and ff_hot. It found the faults below and found sound:
+the offset against 0.8 pA of summing-node leakage (0.38 to 0.71 mV, within 1 mV), the pile-up
+after full scale (+0.05 to +0.11 mV at 3 us), headroom at 1.08 V, the holder loop's stability
+(monotonic release and recovery), and the amplifier's gain of about 32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - Cold start at ss_cold: the summing node needs about 12 fC, and the boosted holder moves
+       about 29 pA, so OUT settles only at 2,359 us.
+     - serious
+     - Open: give the summing node its charge during RST through a switched branch of large
+       ratio whose off-state leaks under 0.05 pA at ff, 70 C.
+     - ``startup`` at ss_cold
+   * - H2
+     - The release of RST moves OUT by 1.4 to 1.9 mV: the boost changes the pair's split, whose
+       current is fixed by what the summing node needs.
+     - serious
+     - Open: boost the mirror ratio and the sink together, or drop the tail boost, which brings
+       no speed.
+     - ``startup``
+   * - H3
+     - The sink's 36 um2 gate couples VGL's noise into the summing node: 55 e- at tt and 80 e- at
+       ff_hot between 0.1 Hz and 1 MHz, against 20 e-.
+     - serious
+     - Open: a small sink fed from a series-parallel divider, VGL filtered.
+     - ``noise`` bench, shaper share
+   * - H4
+     - The holder's amplifier pair (0.5/2 um) sets the baseline with sigma 4.8 mV over 30 seeds
+       at tt, above the 3.6 mV budget for the shaper and comparator together.
+     - serious
+     - Open: amplifier devices of 4/4 um or more, drawn common-centroid.
+     - ``trim`` (untrimmed dispersion, trim range)
+   * - H5
+     - The current is bounded on one side only: a pulse of the other sign leaves -0.60 mV at tt
+       and -1.66 mV at ff_hot 3 us later.
+     - minor
+     - Open: derive the sink from the pair's other half, so both directions are bounded near
+       2.5 pA.
+     - a bench with bipolar pulses, not built
+   * - H6
+     - g is 0.89 nS at ss_cold, under 1 nS, and the controllable source is 2.1 times the leakage
+       at ff_hot, under the 3 times rule.
+     - minor
+     - Open: follows from H5's balanced split.
+     - ``recovery``, dev decks
+   * - H7
+     - The boost source's node is set by leakage alone after RST.
+     - minor
+     - Open: switch the boost device's gate, not its source. Its effect on OUT is under 1 uV.
+     - none needed
+   * - H8
+     - A systematic baseline offset of -1.8 to -3.5 mV between corners.
+     - minor
+     - Open: follows from H5.
+     - ``trim``
