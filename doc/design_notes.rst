@@ -101,6 +101,40 @@ Bias-line noise
    (1 pF on VBP, 0.5 pF on VBN, VCN, VCP), 165 e- in all; the injector (92 e-) is still undegenerated.
    Run: dev noise deck, tt.
 
+Rise with the real load
+   Seen: a 0.2 ns charge gives t63 of 4.36 / 4.38 / 4.67 ns (tt / ss_cold / ff_hot) with the
+   channel's 65 fF on OUT (two 6-unit shaper inputs and wiring); the 3.3 ns above was taken with
+   a lighter load. Cause: t63 is about C_in x C_L / (gm x Cf); 2 ns needs about 30 uA of input
+   current. Fix: open (second pass: 3.9 to 4.2 ns with MIN 8u and the fold source at 16 uA).
+   Run: dev fast-pulse deck, three corners.
+
+Injector noise
+   Seen: with the csa alone and an ideal 4 ns shaper at tt, 1 nA, the injector MKI gives 94 e-,
+   the Ikrum tail with its VBK reference 58 e-, the fold source MPS 59 e-, the bias lines 28 e-
+   and the leakage 33 e-, each found by making that one source noiseless. Cause: the injector is
+   undegenerated (the plan's 92 e- floor for pair and injector). Four ways to degenerate it failed:
+   a long injector (0.15u/120u to 240u) loads KG with gate tunnelling current (a 0.15u/480u PMOS
+   passes 4.6 nA at 1.15 V) and held KG 8 to 22 mV above KD; triode PMOS resistors in its source
+   add their own gate-current shot noise (140 to 142 e-) and cost 0.4 V of headroom, while an
+   ideal 38 MOhm resistor gave 121.5 e- (in rhigh about 14 mm); an NMOS resistor pre-filter at
+   MF1's gate cut the injector's move to 3.6 pA but sat 0.5 to 4.7 mV off through gate current
+   and stalled Newton; a second follower either failed the operating point or ran too fast.
+   Fix: open. Run: dev noise, op and pulse decks, three corners.
+
+Filtered bias lines stop the channel's operating point
+   Seen: MOS resistors (0.15u/10u, gates at the rails) from the bias lines into the csa's local
+   1 pF and 0.5 pF caps cut the bias-line share from 71 to 28 e-, but with them the channel's
+   operating point failed in benches where the first cut's converged; the last Newton updates
+   sat on the filtered nodes. Cause: MOS channels at V_DS near zero feeding high-impedance
+   capacitor nodes, as with the first cut's filter resistor. Fix: second pass. Run: stability_csa,
+   tt, and the operating bench.
+
+Ikrum at ff_hot
+   Seen: 12.3 / 11.0 / 14.5 nA (tt / ss_cold / ff_hot), +20 % at ff_hot against +-10 %. A VBK
+   diode of three 4.36u/10u units in series with an 11-unit tail gave 11.9 / 10.9 / 13.3 nA but
+   raised VBK 40 mV, which tripled the follower's tail and lengthened the residual. Fix: open; the
+   follower needs its own tail reference first. Run: dev bias probe and pulse decks.
+
 Shaper
 ------
 
@@ -134,6 +168,51 @@ DC gain and damping
    2.4 dB of peaking closed-loop, which bends the pulse peak by 1.8 % of full scale. Cause:
    sg13_lv NMOS intrinsic gain of 21 to 49; phase margin of 55 deg at tt. Fix: open.
    Run: stability_shaper, dev step and peak decks.
+
+cap_cmim's series resistance on a pA node
+   Seen: with a pA baseline holder the shaper's operating point failed at every corner, even
+   with ideal 3 to 300 pA sources in place of the holder; it converged with plain capacitors.
+   Cause: the kit's cap_cmim puts 55 mOhm in series with its PLUS plate, and ten such internal
+   nodes on the summing node swamp a node whose other entries are pS, so the last gmin step
+   fails. Fix: every Cin and Cfsh unit has its MINUS plate on the summing node. Run: dev op
+   decks, tt.
+
+pA nodes inside the holder
+   Seen: a holder pair on a 2.5 pA tail failed the operating point; 1 GOhm from the tail to VDD
+   let it converge. Cause: the last gmin step (1e-12 S at 0.75 V) is as large as the pair's own
+   current. Fix: the pair runs at 16 nA and a PMOS mirror divides its output about 1,000 to 1 into
+   the summing node, the only pA node of the loop. Run: dev op decks and the channel, three
+   corners.
+
+Holder sink on the summing node
+   Seen: 149 e- of shaper noise against 110 e- with a noiseless holder, the excess above 100 kHz.
+   Cause: the 36 um2 gate of a 0.15u/240u sink device sat on the summing node and lowered the
+   feedback factor. Fix: a 0.15u/2u device first in the series sink: 119 e-. The holder's share
+   is still 16 to 65 e- against 20 e- (review finding H3). Run: dev noise deck, tt.
+
+Holder bank node starved by a pulse
+   Seen: +0.37 mV at 3 us and +0.51 mV at 4 us after full scale. Cause: an 8u/2u bank device
+   with 110 fF starved during the pulse, and the current moved was the 4.5 pA sink plus leakage.
+   Fix: a 4u/1u bank and a 1 to 3 pA sink: +0.05 mV. Run: dev pulse decks, three corners.
+
+Holder boost during RST
+   Seen: a 0.5 to 1 uA tail boost stopped the transient with "timestep too small" at iref, a
+   boosted sink made the holder loop peak 2 to 8 times, and a 30-fold boost stopped the startup
+   run at ff_hot. Fix: a tenfold tail boost alone. Open: at ss_cold OUT is pushed to the top rail
+   about 25 us after the ramp and then moves at a few pA (not settled in 2.1 ms), and the release
+   moves OUT 1.4 to 1.9 mV (review findings H1, H2). Run: startup, dev decks.
+
+OTA gain against fold current
+   Seen: 46 to 50 dB of OTA gain after the fold sources were raised to 3.5 uA. Cause: the mirror
+   had 0.10 V of V_DS and the input device and cascode loaded the fold node. Fix: mirror resized:
+   54 to 59 dB. Cascodes of 8u/2u and 8u/4u gave 55 to 60 dB but cut the margin to 31 to 42 deg,
+   and a 6u/4u mirror cost bandwidth. Open against 64 dB. Run: dev DC and step decks.
+
+OTA noise and speed
+   Seen: closed-loop tau 5.0 to 5.5 ns (4 ns wanted) and an OTA share of 99 to 123 e- (40 e-
+   wanted), found with a copy whose holder is a noiseless transconductor. Cause: about 80 fF of
+   effective load including the input device's gate on the summing node; fold and mirror noise at
+   3.5 uA; no band limit after the OTA. Fix: second pass. Run: dev noise and step decks.
 
 Comparator and trim DAC
 -----------------------
@@ -169,6 +248,35 @@ Input capacitance and a double transition
    for offset, with Miller gain; the level-restoring stage's trip sits near the second stage's
    balance at ff. Fix: open. Run: dev AC and ramp decks.
 
+Faster comparator, larger offset
+   Seen: the second cut's comparator switches in 12 to 19 ns at 5 mV overdrive over VTHR 0.32 to
+   0.75 V at every corner (releases in 15 to 26 ns), with 5.3 to 7.1 mV of hysteresis and 11 to
+   15 fF at IN, but its offset rose from sigma 2.54 mV to 4.56 mV over 10 seeds at tt. Cause: the
+   preamp's gain fell from 4.4 to about 2.5 (weaker cross-coupled loads, ratio 0.2), so the small
+   second stage (0.8u/0.8u, sigma of about 6.9 mV) counts about 2.8 mV at the input. A 1u/1u
+   second stage gives 21.9 ns and a 2u/2u one 26 ns at ss_cold, 0.32 V. Fix: open (second pass).
+   Run: dev delay and mismatch decks.
+
+Trim step and systematic trip
+   Seen: the trim step is 0.59 to 0.97 mV over the corners and VTHR (0.72 mV +-20 % wanted), and
+   code 10000 trips 1.0 to 2.4 mV above VTHR. Cause: gm1 in weak inversion follows temperature,
+   the tail current grows about 20 % with its V_DS from VTHR 0.32 to 0.75 V, and M15 trips
+   before OUT2 reaches the mirror's balance. DAC units are 0.3u/102u (about 4 nA each).
+   Fix: open. Run: dev trim-step decks, three corners.
+
+Resistor loads and a series hysteresis source
+   Seen: rhigh preamp loads put the trip 7 to 13 mV above VTHR at ff_hot and let the common mode
+   fall to 0.38 to 0.51 V at ss_cold (delay 26 to 100 ns); a hysteresis source of 12 VBN units in
+   series stalled source stepping at 2 of 50 operating points. Cause: resistor spread against the
+   level restorer's trip; high-impedance inner nodes of the chain. Fix: PMOS diode loads and one
+   0.3u/14u hysteresis source (50 of 50 operating points). Run: dev decks.
+
+HIT's edges kick the bias lines
+   Seen: with VTHR 5 mV under the baseline, the linearity transient stopped with "timestep too
+   small" at node iref as HIT released after a pulse, with the first and the second comparator.
+   Cause: HIT's edges reach VBN through the comparator's tail gates; 0.5 pF more on VBN let the
+   run through. Fix: 0.5 pF cap_cmim on VBN inside the comparator. Run: linearity, tt.
+
 Benches
 -------
 
@@ -177,8 +285,8 @@ Loop gain where no series probe fits
    The csa bench takes the return ratio from two-port admittances with currents injected at IN
    and OUT; the shaper bench injects at VREF_SH and reads T = v(SUM) / (v(VREF_SH) - v(SUM)).
    A 4 mV step of the shaper overshoots 22 %, which points to about 45 deg, where the bench gives
-   55 deg at tt. Cause: the shaper method ignores the loading of the injection point. Fix: open; a
-   Tian probe inside a copy of each cell is to confirm the rows. Run: stability_shaper, dev step deck.
+   55 deg at tt. Cause: the shaper method ignores the loading of the injection point. Fix: a Tian
+   probe inside a copy of each cell (below). Run: stability_shaper, dev step deck.
 
 The co-simulated search runs once a process
    Seen: the channel deck's second analysis stopped with "This VVP simulation has already run and
@@ -259,11 +367,6 @@ Count bench with pulses near its thresholds
    each of the two trains around 4,000 e- at tt (count_errors 2). Cause: VTHR sits at the
    4,000 e- peak, and a 4,600 e- pulse stays 7 mV or less past it for about 30 ns, shorter than
    the first comparator's delay. Fix: the comparator's delay (open in the first cut). Run: count, tt.
-
-A comparator firing near the baseline stops the transient
-   Seen: with VTHR 5 mV under the baseline, the linearity transient stopped with "timestep too
-   small" at node iref about 0.8 us after a pulse that fired the comparator. Cause: not isolated in
-   the first cut's comparator. Fix: open with the comparator. Run: linearity, tt.
 
 Operating points that depend on the starting guess
    Seen: the channel's operating point fell back to a transient one in a trim sample at code 10000,
