@@ -57,6 +57,7 @@ echo "gain peak_v $&peak"
 QUIET_BIAS = """goukev noise run: front end on noiseless bias lines
 {header}
 {fixture}
+{static}
 """ + QUIET_LINES + """
 xsensor_q in_q 0 sensor ileak=""" + LEAKAGE + """
 xfe_q vdd 0 in_q vref_csa vref_sh vthr 0 vdd 0 0 0 0 csa_q sh_q hit_q """ + " ".join(f"{line}_q" for line in LINES) + """ frontend
@@ -70,6 +71,7 @@ op
 SHAPER = """goukev noise run: shaper alone on noiseless bias lines
 {header}
 {fixture}
+{static}
 """ + QUIET_LINES + """
 vcsa_s csa_s 0 {csa}
 xshaper_s vdd 0 csa_s sh_s vref_sh 0 vbp_q vcp_q vbn_q vcn_q shaper
