@@ -14,13 +14,13 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=VCP}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=VCN}
-T {Shaper: Cin 6 x 5 fF into a folded-cascode OTA with Cfsh 4 x 5 fF, gain -1.5. VREF_SH 0.75 V: OUT 0.317-0.75 V. A bounded-current baseline holder at SUM keeps OUT at VREF_SH.} -400 -560 0 0 0.3 0.3 {}
+T {Shaper: Cin 6 x 5 fF into a folded-cascode OTA with Cfsh 4 x 5 fF, gain -1.5. VREF_SH 0.75 V: OUT 0.317-0.75 V. Baseline holder: OUT against VREF_SH through a 0.1 uA amplifier into a 16 nA pair, whose bank side is divided down to pA into SUM against a fixed pA sink; the current it can move stays at the pA level it carries at rest.} -400 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=F1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input pair, 1.5 uA each, gm/ID about 24; 4 um2 of gate for 1/f} 40 -70 0 0 0.2 0.2 {}
+T {input pair, 1.5 uA each, gm/ID about 30, 8 um2 of gate for 1/f} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=VREF_SH}
@@ -31,13 +31,13 @@ C {lab_pin.sym} 500 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 460 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 500 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {tail 3 uA, 1u fingers like the bias-cell reference} 520 -70 0 0 0.2 0.2 {}
+T {tail 3 uA, three 1u fingers like the bias-cell reference} 520 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=MP1 l=2u w=13.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 740 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {fold sources 3.5 uA against the 3 uA tail, so OUT does not slew; L=2u for output resistance} 760 -70 0 0 0.2 0.2 {}
+T {fold sources 3.5 uA against the 3 uA tail, so a full-scale pulse never slews; L=2u for output resistance} 760 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2 l=2u w=13.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=VBPL}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 740 210 0 1 {name=l45 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 700 240 0 0 {name=l46 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 270 0 1 {name=l47 sig_type=std_logic lab=SF1}
 C {lab_pin.sym} 740 240 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {local fold reference: two tail fingers in series} 760 170 0 0 0.2 0.2 {}
+T {local fold reference, two tail fingers in series, about 0.5 uA} 760 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 240 0 0 {name=MSF2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l49 sig_type=std_logic lab=SF1}
 C {lab_pin.sym} 940 240 0 0 {name=l50 sig_type=std_logic lab=VBN}
@@ -92,41 +92,41 @@ C {lab_pin.sym} 1220 210 0 1 {name=l53 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 1180 240 0 0 {name=l54 sig_type=std_logic lab=VCPL}
 C {lab_pin.sym} 1220 270 0 1 {name=l55 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 1220 240 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {replica of MC: MPD at the V_SD of MP1/MP2} 1240 170 0 0 0.2 0.2 {}
+T {replica of MC1, so MPD sees the V_SD of MP1} 1240 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 240 0 0 {name=MPD l=2u w=1.86u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 210 0 1 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 240 0 0 {name=l58 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 1460 270 0 1 {name=l59 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 1460 240 0 1 {name=l60 sig_type=std_logic lab=VDD}
-T {replica of MP1/MP2 at 1/6 width} 1480 170 0 0 0.2 0.2 {}
+T {replica of MP1 at 1/7 width: I_fold = 7 x I(MSF)} 1480 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 240 0 0 {name=MSN l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 210 0 1 {name=l61 sig_type=std_logic lab=VCPL}
 C {lab_pin.sym} 1660 240 0 0 {name=l62 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1700 270 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 240 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {local PMOS cascode bias from the mirror} 1720 170 0 0 0.2 0.2 {}
+T {PMOS cascode bias from the mirror} 1720 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MDP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 480 0 0 {name=l66 sig_type=std_logic lab=VCPL}
 C {lab_pin.sym} 20 510 0 1 {name=l67 sig_type=std_logic lab=VCPL}
 C {lab_pin.sym} 20 480 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {dense PMOS diode: leaves the fold sources about 0.12 V} 40 410 0 0 0.2 0.2 {}
+T {PMOS diode, 0.5u/2u: leaves the fold sources about 0.2 V at ss_cold} 40 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 480 0 0 {name=MSP l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 450 0 1 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 480 0 0 {name=l70 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 260 510 0 1 {name=l71 sig_type=std_logic lab=VCNL}
 C {lab_pin.sym} 260 480 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {local NMOS cascode bias from the fold reference} 280 410 0 0 0.2 0.2 {}
+T {NMOS cascode bias from the fold reference} 280 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 480 0 0 {name=MDN l=16u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 450 0 1 {name=l73 sig_type=std_logic lab=VCNL}
 C {lab_pin.sym} 460 480 0 0 {name=l74 sig_type=std_logic lab=VCNL}
 C {lab_pin.sym} 500 510 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 480 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {dense NMOS diode: leaves the mirror about 0.12 V} 520 410 0 0 0.2 0.2 {}
+T {NMOS diode, 0.25u/16u: leaves the mirror 0.15 V} 520 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 480 0 0 {name=CIN1 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 450 0 1 {name=l77 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 720 510 0 1 {name=l78 sig_type=std_logic lab=SUM}
-T {Cin, 6 x 5 fF units, bottom plate (MINUS) on SUM} 760 410 0 0 0.2 0.2 {}
+T {Cin, 6 x 5 fF units. MINUS on SUM: the model puts 55 mOhm in series with PLUS, and on SUM that stops the operating point of the pA holder} 760 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 480 0 0 {name=CIN2 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 450 0 1 {name=l79 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 960 510 0 1 {name=l80 sig_type=std_logic lab=SUM}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1700 690 0 1 {name=l101 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1660 720 0 0 {name=l102 sig_type=std_logic lab=VREF_SH}
 C {lab_pin.sym} 1700 750 0 1 {name=l103 sig_type=std_logic lab=HT}
 C {lab_pin.sym} 1700 720 0 1 {name=l104 sig_type=std_logic lab=VSS}
-T {holder amplifier} 1720 650 0 0 0.2 0.2 {}
+T {holder amplifier, 0.1 uA, gain about 100; the 0.5u input keeps the load on OUT small} 1720 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MHA2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l105 sig_type=std_logic lab=HO}
 C {lab_pin.sym} -20 960 0 0 {name=l106 sig_type=std_logic lab=OUT}
@@ -189,149 +189,122 @@ C {lab_pin.sym} 740 930 0 1 {name=l117 sig_type=std_logic lab=HT}
 C {lab_pin.sym} 700 960 0 0 {name=l118 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 990 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 960 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {amplifier tail} 760 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MHTB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 930 0 1 {name=l121 sig_type=std_logic lab=HT}
-C {lab_pin.sym} 940 960 0 0 {name=l122 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 980 990 0 1 {name=l123 sig_type=std_logic lab=NB3}
+T {amplifier tail, 1u/10u from VBN} 760 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MHPA l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 930 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 960 0 0 {name=l122 sig_type=std_logic lab=HO}
+C {lab_pin.sym} 980 990 0 1 {name=l123 sig_type=std_logic lab=HTN}
 C {lab_pin.sym} 980 960 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {reset boost of the amplifier} 1000 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MHTS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l125 sig_type=std_logic lab=NB3}
-C {lab_pin.sym} 1180 960 0 0 {name=l126 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 990 0 1 {name=l127 sig_type=std_logic lab=VSS}
+T {holder pair at 16 nA, so no node of the loop but SUM runs at pA} 1000 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MHPB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l125 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 1180 960 0 0 {name=l126 sig_type=std_logic lab=HD}
+C {lab_pin.sym} 1220 990 0 1 {name=l127 sig_type=std_logic lab=HTN}
 C {lab_pin.sym} 1220 960 0 1 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 960 0 0 {name=MHPA l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 930 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 960 0 0 {name=l130 sig_type=std_logic lab=HO}
-C {lab_pin.sym} 1460 990 0 1 {name=l131 sig_type=std_logic lab=HTN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 960 0 0 {name=MHN1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 930 0 1 {name=l129 sig_type=std_logic lab=HTN}
+C {lab_pin.sym} 1420 960 0 0 {name=l130 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1460 990 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 960 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {holder pair at nA: the SUM currents are divided down from it} 1480 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=MHPB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 930 0 1 {name=l133 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1660 960 0 0 {name=l134 sig_type=std_logic lab=HD}
-C {lab_pin.sym} 1700 990 0 1 {name=l135 sig_type=std_logic lab=HTN}
+T {pair tail, 0.15u/40u from VBN: 16 nA, flat over corners} 1480 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=MHNB l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 930 0 1 {name=l133 sig_type=std_logic lab=HTN}
+C {lab_pin.sym} 1660 960 0 0 {name=l134 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1700 990 0 1 {name=l135 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1700 960 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MHN1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l137 sig_type=std_logic lab=HTN}
-C {lab_pin.sym} -20 1200 0 0 {name=l138 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1230 0 1 {name=l139 sig_type=std_logic lab=NN1}
+T {reset boost of the pair tail, about x30: source range into SUM of 0.1 to 1 nA during RST} 1720 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MHNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l137 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} -20 1200 0 0 {name=l138 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 20 1230 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {pair tail, nA} 40 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=MHN2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 1 {name=l141 sig_type=std_logic lab=NN1}
-C {lab_pin.sym} 220 1200 0 0 {name=l142 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 260 1230 0 1 {name=l143 sig_type=std_logic lab=NN2}
-C {lab_pin.sym} 260 1200 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=MHN3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 1 {name=l145 sig_type=std_logic lab=NN2}
-C {lab_pin.sym} 460 1200 0 0 {name=l146 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 500 1230 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 1200 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MHNB l=30u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 1 {name=l149 sig_type=std_logic lab=HTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1200 0 0 {name=MHM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1170 0 1 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 1200 0 0 {name=l142 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 260 1230 0 1 {name=l143 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 260 1200 0 1 {name=l144 sig_type=std_logic lab=VDD}
+T {source bank: the bank side of the pair, divided by about 1000 into SUM} 280 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1200 0 0 {name=MHS l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1170 0 1 {name=l145 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 1200 0 0 {name=l146 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 500 1230 0 1 {name=l147 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 500 1200 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {source into SUM, 0.15u/40u: at most 5 to 40 pA (ss to ff)} 520 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MHQ1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 1 {name=l149 sig_type=std_logic lab=VGL}
 C {lab_pin.sym} 700 1200 0 0 {name=l150 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 1230 0 1 {name=l151 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 740 1230 0 1 {name=l151 sig_type=std_logic lab=NG1}
 C {lab_pin.sym} 740 1200 0 1 {name=l152 sig_type=std_logic lab=VSS}
-T {reset boost of the pair tail} 760 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=MHNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 1 {name=l153 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 940 1200 0 0 {name=l154 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 980 1230 0 1 {name=l155 sig_type=std_logic lab=VSS}
+T {sink reference, 12 units in series: 1.3 nA} 760 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=MHQ2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 1 {name=l153 sig_type=std_logic lab=NG1}
+C {lab_pin.sym} 940 1200 0 0 {name=l154 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 980 1230 0 1 {name=l155 sig_type=std_logic lab=NG2}
 C {lab_pin.sym} 980 1200 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MHM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 1200 0 0 {name=l158 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1220 1230 0 1 {name=l159 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1220 1200 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {source bank} 1240 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=MHS l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 1 {name=l161 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 1200 0 0 {name=l162 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1460 1230 0 1 {name=l163 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1460 1200 0 1 {name=l164 sig_type=std_logic lab=VDD}
-T {source into SUM} 1480 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=MHQ1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l165 sig_type=std_logic lab=VGL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MHQ3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l157 sig_type=std_logic lab=NG2}
+C {lab_pin.sym} 1180 1200 0 0 {name=l158 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1220 1230 0 1 {name=l159 sig_type=std_logic lab=NG3}
+C {lab_pin.sym} 1220 1200 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MHQ4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1170 0 1 {name=l161 sig_type=std_logic lab=NG3}
+C {lab_pin.sym} 1420 1200 0 0 {name=l162 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1460 1230 0 1 {name=l163 sig_type=std_logic lab=NG4}
+C {lab_pin.sym} 1460 1200 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=MHQ5 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 1 {name=l165 sig_type=std_logic lab=NG4}
 C {lab_pin.sym} 1660 1200 0 0 {name=l166 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1700 1230 0 1 {name=l167 sig_type=std_logic lab=NG1}
+C {lab_pin.sym} 1700 1230 0 1 {name=l167 sig_type=std_logic lab=NG5}
 C {lab_pin.sym} 1700 1200 0 1 {name=l168 sig_type=std_logic lab=VSS}
-T {nA reference of the sink} 1720 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MHQ2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l169 sig_type=std_logic lab=NG1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MHQ6 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l169 sig_type=std_logic lab=NG5}
 C {lab_pin.sym} -20 1440 0 0 {name=l170 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1470 0 1 {name=l171 sig_type=std_logic lab=NG2}
+C {lab_pin.sym} 20 1470 0 1 {name=l171 sig_type=std_logic lab=NG6}
 C {lab_pin.sym} 20 1440 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1440 0 0 {name=MHQ3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1410 0 1 {name=l173 sig_type=std_logic lab=NG2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1440 0 0 {name=MHQ7 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1410 0 1 {name=l173 sig_type=std_logic lab=NG6}
 C {lab_pin.sym} 220 1440 0 0 {name=l174 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 260 1470 0 1 {name=l175 sig_type=std_logic lab=NG3}
+C {lab_pin.sym} 260 1470 0 1 {name=l175 sig_type=std_logic lab=NG7}
 C {lab_pin.sym} 260 1440 0 1 {name=l176 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MHQ4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1410 0 1 {name=l177 sig_type=std_logic lab=NG3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MHQ8 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1410 0 1 {name=l177 sig_type=std_logic lab=NG7}
 C {lab_pin.sym} 460 1440 0 0 {name=l178 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 500 1470 0 1 {name=l179 sig_type=std_logic lab=NG4}
+C {lab_pin.sym} 500 1470 0 1 {name=l179 sig_type=std_logic lab=NG8}
 C {lab_pin.sym} 500 1440 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MHQ5 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1410 0 1 {name=l181 sig_type=std_logic lab=NG4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MHQ9 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1410 0 1 {name=l181 sig_type=std_logic lab=NG8}
 C {lab_pin.sym} 700 1440 0 0 {name=l182 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 1470 0 1 {name=l183 sig_type=std_logic lab=NG5}
+C {lab_pin.sym} 740 1470 0 1 {name=l183 sig_type=std_logic lab=NG9}
 C {lab_pin.sym} 740 1440 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MHQ6 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1410 0 1 {name=l185 sig_type=std_logic lab=NG5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MHQ10 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1410 0 1 {name=l185 sig_type=std_logic lab=NG9}
 C {lab_pin.sym} 940 1440 0 0 {name=l186 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 980 1470 0 1 {name=l187 sig_type=std_logic lab=NG6}
+C {lab_pin.sym} 980 1470 0 1 {name=l187 sig_type=std_logic lab=NG10}
 C {lab_pin.sym} 980 1440 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1440 0 0 {name=MHQ7 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1410 0 1 {name=l189 sig_type=std_logic lab=NG6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1440 0 0 {name=MHQ11 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 1 {name=l189 sig_type=std_logic lab=NG10}
 C {lab_pin.sym} 1180 1440 0 0 {name=l190 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1220 1470 0 1 {name=l191 sig_type=std_logic lab=NG7}
+C {lab_pin.sym} 1220 1470 0 1 {name=l191 sig_type=std_logic lab=NG11}
 C {lab_pin.sym} 1220 1440 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1440 0 0 {name=MHQ8 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1410 0 1 {name=l193 sig_type=std_logic lab=NG7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1440 0 0 {name=MHQ12 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1410 0 1 {name=l193 sig_type=std_logic lab=NG11}
 C {lab_pin.sym} 1420 1440 0 0 {name=l194 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1460 1470 0 1 {name=l195 sig_type=std_logic lab=NG8}
+C {lab_pin.sym} 1460 1470 0 1 {name=l195 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 1440 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1440 0 0 {name=MHQ9 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1410 0 1 {name=l197 sig_type=std_logic lab=NG8}
-C {lab_pin.sym} 1660 1440 0 0 {name=l198 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1700 1470 0 1 {name=l199 sig_type=std_logic lab=NG9}
-C {lab_pin.sym} 1700 1440 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MHQ10 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l201 sig_type=std_logic lab=NG9}
-C {lab_pin.sym} -20 1680 0 0 {name=l202 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1710 0 1 {name=l203 sig_type=std_logic lab=NG10}
-C {lab_pin.sym} 20 1680 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MHQ11 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1650 0 1 {name=l205 sig_type=std_logic lab=NG10}
-C {lab_pin.sym} 220 1680 0 0 {name=l206 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 260 1710 0 1 {name=l207 sig_type=std_logic lab=NG11}
-C {lab_pin.sym} 260 1680 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=MHQ12 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1650 0 1 {name=l209 sig_type=std_logic lab=NG11}
-C {lab_pin.sym} 460 1680 0 0 {name=l210 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 500 1710 0 1 {name=l211 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 500 1680 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MHQB l=120u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1650 0 1 {name=l213 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 700 1680 0 0 {name=l214 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 1710 0 1 {name=l215 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 740 1680 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {reset boost of the sink reference} 760 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MHQS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1650 0 1 {name=l217 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 940 1680 0 0 {name=l218 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 980 1710 0 1 {name=l219 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1680 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1680 0 0 {name=MHG l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1650 0 1 {name=l221 sig_type=std_logic lab=VREF_SH}
-C {lab_pin.sym} 1180 1680 0 0 {name=l222 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1220 1710 0 1 {name=l223 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1220 1680 0 1 {name=l224 sig_type=std_logic lab=VDD}
-T {sink bank from VREF_SH, where SUM sits} 1240 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1680 0 0 {name=MHK1 l=240u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1650 0 1 {name=l225 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1420 1680 0 0 {name=l226 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1460 1710 0 1 {name=l227 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 1680 0 1 {name=l228 sig_type=std_logic lab=VDD}
-T {sink from SUM: units in series} 1480 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1440 0 0 {name=MHG l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 1410 0 1 {name=l197 sig_type=std_logic lab=VREF_SH}
+C {lab_pin.sym} 1660 1440 0 0 {name=l198 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 1700 1470 0 1 {name=l199 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 1700 1440 0 1 {name=l200 sig_type=std_logic lab=VDD}
+T {sink bank with its source on VREF_SH, where SUM sits} 1720 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MHK1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 1 {name=l201 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} -20 1680 0 0 {name=l202 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 20 1710 0 1 {name=l203 sig_type=std_logic lab=NK1}
+C {lab_pin.sym} 20 1680 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {sink from SUM, 1 to 3 pA: the short first unit keeps the gate capacitance of the long one off SUM} 40 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1680 0 0 {name=MHK2 l=240u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1650 0 1 {name=l205 sig_type=std_logic lab=NK1}
+C {lab_pin.sym} 220 1680 0 0 {name=l206 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 260 1710 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 1680 0 1 {name=l208 sig_type=std_logic lab=VDD}
