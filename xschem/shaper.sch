@@ -207,12 +207,12 @@ C {lab_pin.sym} 1420 960 0 0 {name=l130 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1460 990 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 960 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {pair tail, 0.15u/40u from VBN: 16 nA, flat over corners} 1480 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=MHNB l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 960 0 0 {name=MHNB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 1 {name=l133 sig_type=std_logic lab=HTN}
 C {lab_pin.sym} 1660 960 0 0 {name=l134 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1700 990 0 1 {name=l135 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 1700 960 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {reset boost of the pair tail, about x30: source range into SUM of 0.1 to 1 nA during RST} 1720 890 0 0 0.2 0.2 {}
+T {reset boost of the pair tail, about x10 of the source range into SUM while RST is high} 1720 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MHNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l137 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} -20 1200 0 0 {name=l138 sig_type=std_logic lab=RST}
