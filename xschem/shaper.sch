@@ -311,12 +311,12 @@ C {lab_pin.sym} 740 1650 0 1 {name=l205 sig_type=std_logic lab=NG11}
 C {lab_pin.sym} 700 1680 0 0 {name=l206 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 1710 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 1680 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MHQB l=160u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MHQB l=150u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1650 0 1 {name=l209 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 940 1680 0 0 {name=l210 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 980 1710 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1680 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {reset boost of the sink reference, about x5 like the pair tail, so the balance point stays when RST falls} 1000 1610 0 0 0.2 0.2 {}
+T {reset boost of the sink reference, 0.15u/150u, about x5 like the pair tail, so the balance point stays when RST falls} 1000 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MHQS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1650 0 1 {name=l213 sig_type=std_logic lab=VGL}
 C {lab_pin.sym} 1180 1680 0 0 {name=l214 sig_type=std_logic lab=RST}
