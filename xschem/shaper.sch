@@ -227,115 +227,127 @@ C {lab_pin.sym} 700 1200 0 0 {name=l142 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 1230 0 1 {name=l143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 1200 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {pair tail, 0.15u/40u from VBN: 16 nA, flat over corners} 760 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=MHNB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 1 {name=l145 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 940 1200 0 0 {name=l146 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 980 1230 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 1200 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {reset boost of the pair tail, about x10 of the source range into SUM while RST is high} 1000 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MHNS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l149 sig_type=std_logic lab=HTN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1170 0 1 {name=l145 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 940 1200 0 0 {name=l146 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 980 1230 0 1 {name=l147 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 980 1200 0 1 {name=l148 sig_type=std_logic lab=VDD}
+T {RST inverter} 1000 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l149 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1180 1200 0 0 {name=l150 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 1230 0 1 {name=l151 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 1220 1230 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1200 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=MHM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 1 {name=l153 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 1200 0 0 {name=l154 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1460 1230 0 1 {name=l155 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1460 1200 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {source bank: the bank side of the pair, divided by about 1000 into SUM} 1480 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1200 0 0 {name=MHS l=13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1170 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1660 1200 0 0 {name=l158 sig_type=std_logic lab=HM}
-C {lab_pin.sym} 1700 1230 0 1 {name=l159 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1700 1200 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {source into SUM, 0.15u/13u: three times the first cut range, which the input gate-drain leakage (2.5 pA at ff_hot with OUT low) cannot hold at a rail} 1720 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MHQ1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l161 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} -20 1440 0 0 {name=l162 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1470 0 1 {name=l163 sig_type=std_logic lab=NG1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MGP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1170 0 1 {name=l153 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1420 1200 0 0 {name=l154 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1460 1230 0 1 {name=l155 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1460 1200 0 1 {name=l156 sig_type=std_logic lab=VSS}
+T {reset boost gate: VBN while RST is high, VSS otherwise. Switching the gates leaves no floating node between a long device and an open switch, which stopped Newton at reltol 1e-5} 1480 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1200 0 0 {name=MGD l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 1 {name=l157 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1660 1200 0 0 {name=l158 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1700 1230 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 1200 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MHNB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l161 sig_type=std_logic lab=HTN}
+C {lab_pin.sym} -20 1440 0 0 {name=l162 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 20 1470 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1440 0 1 {name=l164 sig_type=std_logic lab=VSS}
-T {sink reference, 12 units in series} 40 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1440 0 0 {name=MHQ2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1410 0 1 {name=l165 sig_type=std_logic lab=NG1}
-C {lab_pin.sym} 220 1440 0 0 {name=l166 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 260 1470 0 1 {name=l167 sig_type=std_logic lab=NG2}
+T {reset boost of the pair tail, about x5 of the source range into SUM while RST is high} 40 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1440 0 0 {name=MHQB l=200u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1410 0 1 {name=l165 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 220 1440 0 0 {name=l166 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 260 1470 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 1440 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1440 0 0 {name=MHQ3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1410 0 1 {name=l169 sig_type=std_logic lab=NG2}
-C {lab_pin.sym} 460 1440 0 0 {name=l170 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 500 1470 0 1 {name=l171 sig_type=std_logic lab=NG3}
-C {lab_pin.sym} 500 1440 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1440 0 0 {name=MHQ4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1410 0 1 {name=l173 sig_type=std_logic lab=NG3}
-C {lab_pin.sym} 700 1440 0 0 {name=l174 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 1470 0 1 {name=l175 sig_type=std_logic lab=NG4}
-C {lab_pin.sym} 740 1440 0 1 {name=l176 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MHQ5 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1410 0 1 {name=l177 sig_type=std_logic lab=NG4}
+T {reset boost of the sink reference, 0.15u/200u, about x5 like the pair tail, so the balance point stays when RST falls} 280 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1440 0 0 {name=MHM l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1410 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 460 1440 0 0 {name=l170 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 500 1470 0 1 {name=l171 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 500 1440 0 1 {name=l172 sig_type=std_logic lab=VDD}
+T {source bank: the bank side of the pair, divided by about 1000 into SUM} 520 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MHS l=13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1410 0 1 {name=l173 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 1440 0 0 {name=l174 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 740 1470 0 1 {name=l175 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 740 1440 0 1 {name=l176 sig_type=std_logic lab=VDD}
+T {source into SUM, 0.15u/13u: three times the first cut range, which the input gate-drain leakage (2.5 pA at ff_hot with OUT low) cannot hold at a rail} 760 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1440 0 0 {name=MHQ1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1410 0 1 {name=l177 sig_type=std_logic lab=VGL}
 C {lab_pin.sym} 940 1440 0 0 {name=l178 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 980 1470 0 1 {name=l179 sig_type=std_logic lab=NG5}
+C {lab_pin.sym} 980 1470 0 1 {name=l179 sig_type=std_logic lab=NG1}
 C {lab_pin.sym} 980 1440 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1440 0 0 {name=MHQ6 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1410 0 1 {name=l181 sig_type=std_logic lab=NG5}
+T {sink reference, 12 units in series} 1000 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1440 0 0 {name=MHQ2 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 1 {name=l181 sig_type=std_logic lab=NG1}
 C {lab_pin.sym} 1180 1440 0 0 {name=l182 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1220 1470 0 1 {name=l183 sig_type=std_logic lab=NG6}
+C {lab_pin.sym} 1220 1470 0 1 {name=l183 sig_type=std_logic lab=NG2}
 C {lab_pin.sym} 1220 1440 0 1 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1440 0 0 {name=MHQ7 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1410 0 1 {name=l185 sig_type=std_logic lab=NG6}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1440 0 0 {name=MHQ3 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1410 0 1 {name=l185 sig_type=std_logic lab=NG2}
 C {lab_pin.sym} 1420 1440 0 0 {name=l186 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1460 1470 0 1 {name=l187 sig_type=std_logic lab=NG7}
+C {lab_pin.sym} 1460 1470 0 1 {name=l187 sig_type=std_logic lab=NG3}
 C {lab_pin.sym} 1460 1440 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1440 0 0 {name=MHQ8 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 1410 0 1 {name=l189 sig_type=std_logic lab=NG7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1440 0 0 {name=MHQ4 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1410 0 1 {name=l189 sig_type=std_logic lab=NG3}
 C {lab_pin.sym} 1660 1440 0 0 {name=l190 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1700 1470 0 1 {name=l191 sig_type=std_logic lab=NG8}
+C {lab_pin.sym} 1700 1470 0 1 {name=l191 sig_type=std_logic lab=NG4}
 C {lab_pin.sym} 1700 1440 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MHQ9 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1650 0 1 {name=l193 sig_type=std_logic lab=NG8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=MHQ5 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 1 {name=l193 sig_type=std_logic lab=NG4}
 C {lab_pin.sym} -20 1680 0 0 {name=l194 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 1710 0 1 {name=l195 sig_type=std_logic lab=NG9}
+C {lab_pin.sym} 20 1710 0 1 {name=l195 sig_type=std_logic lab=NG5}
 C {lab_pin.sym} 20 1680 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MHQ10 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1650 0 1 {name=l197 sig_type=std_logic lab=NG9}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1680 0 0 {name=MHQ6 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 1650 0 1 {name=l197 sig_type=std_logic lab=NG5}
 C {lab_pin.sym} 220 1680 0 0 {name=l198 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 260 1710 0 1 {name=l199 sig_type=std_logic lab=NG10}
+C {lab_pin.sym} 260 1710 0 1 {name=l199 sig_type=std_logic lab=NG6}
 C {lab_pin.sym} 260 1680 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=MHQ11 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1650 0 1 {name=l201 sig_type=std_logic lab=NG10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1680 0 0 {name=MHQ7 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1650 0 1 {name=l201 sig_type=std_logic lab=NG6}
 C {lab_pin.sym} 460 1680 0 0 {name=l202 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 500 1710 0 1 {name=l203 sig_type=std_logic lab=NG11}
+C {lab_pin.sym} 500 1710 0 1 {name=l203 sig_type=std_logic lab=NG7}
 C {lab_pin.sym} 500 1680 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MHQ12 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1650 0 1 {name=l205 sig_type=std_logic lab=NG11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1680 0 0 {name=MHQ8 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1650 0 1 {name=l205 sig_type=std_logic lab=NG7}
 C {lab_pin.sym} 700 1680 0 0 {name=l206 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 1710 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1710 0 1 {name=l207 sig_type=std_logic lab=NG8}
 C {lab_pin.sym} 740 1680 0 1 {name=l208 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MHQB l=150u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1650 0 1 {name=l209 sig_type=std_logic lab=NB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1680 0 0 {name=MHQ9 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1650 0 1 {name=l209 sig_type=std_logic lab=NG8}
 C {lab_pin.sym} 940 1680 0 0 {name=l210 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 980 1710 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1710 0 1 {name=l211 sig_type=std_logic lab=NG9}
 C {lab_pin.sym} 980 1680 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {reset boost of the sink reference, 0.15u/150u, about x5 like the pair tail, so the balance point stays when RST falls} 1000 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MHQS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1650 0 1 {name=l213 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1180 1680 0 0 {name=l214 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1220 1710 0 1 {name=l215 sig_type=std_logic lab=NB2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1680 0 0 {name=MHQ10 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1650 0 1 {name=l213 sig_type=std_logic lab=NG9}
+C {lab_pin.sym} 1180 1680 0 0 {name=l214 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1220 1710 0 1 {name=l215 sig_type=std_logic lab=NG10}
 C {lab_pin.sym} 1220 1680 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1680 0 0 {name=MHG l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1650 0 1 {name=l217 sig_type=std_logic lab=VREF_SH}
-C {lab_pin.sym} 1420 1680 0 0 {name=l218 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1460 1710 0 1 {name=l219 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1460 1680 0 1 {name=l220 sig_type=std_logic lab=VDD}
-T {sink bank with its source on VREF_SH, where SUM sits} 1480 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1680 0 0 {name=MHK1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 1650 0 1 {name=l221 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1660 1680 0 0 {name=l222 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 1700 1710 0 1 {name=l223 sig_type=std_logic lab=NK1}
-C {lab_pin.sym} 1700 1680 0 1 {name=l224 sig_type=std_logic lab=VDD}
-T {sink from SUM, 0.15u/80u, three times the first cut range: the short first unit keeps the gate capacitance of the long one off SUM} 1720 1610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MHK2 l=80u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1890 0 1 {name=l225 sig_type=std_logic lab=NK1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1680 0 0 {name=MHQ11 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1650 0 1 {name=l217 sig_type=std_logic lab=NG10}
+C {lab_pin.sym} 1420 1680 0 0 {name=l218 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1460 1710 0 1 {name=l219 sig_type=std_logic lab=NG11}
+C {lab_pin.sym} 1460 1680 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1680 0 0 {name=MHQ12 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 1650 0 1 {name=l221 sig_type=std_logic lab=NG11}
+C {lab_pin.sym} 1660 1680 0 0 {name=l222 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1700 1710 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 1680 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MHG l=2u w=32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l225 sig_type=std_logic lab=VREF_SH}
 C {lab_pin.sym} -20 1920 0 0 {name=l226 sig_type=std_logic lab=VGL}
-C {lab_pin.sym} 20 1950 0 1 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1950 0 1 {name=l227 sig_type=std_logic lab=VGL}
 C {lab_pin.sym} 20 1920 0 1 {name=l228 sig_type=std_logic lab=VDD}
+T {sink bank with its source on VREF_SH, where SUM sits} 40 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1920 0 0 {name=MHK1 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 1890 0 1 {name=l229 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 220 1920 0 0 {name=l230 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 260 1950 0 1 {name=l231 sig_type=std_logic lab=NK1}
+C {lab_pin.sym} 260 1920 0 1 {name=l232 sig_type=std_logic lab=VDD}
+T {sink from SUM, 0.15u/80u, three times the first cut range: the short first unit keeps the gate capacitance of the long one off SUM} 280 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1920 0 0 {name=MHK2 l=80u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 1890 0 1 {name=l233 sig_type=std_logic lab=NK1}
+C {lab_pin.sym} 460 1920 0 0 {name=l234 sig_type=std_logic lab=VGL}
+C {lab_pin.sym} 500 1950 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 1920 0 1 {name=l236 sig_type=std_logic lab=VDD}
