@@ -37,7 +37,7 @@ C {lab_pin.sym} 740 -30 0 1 {name=l13 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 700 0 0 0 {name=l14 sig_type=std_logic lab=VBPL}
 C {lab_pin.sym} 740 30 0 1 {name=l15 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 740 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {fold sources 3.9 uA, V_SD 0.11 V at ss_cold. The kit PMOS makes 1.5 to 4 times its weak-inversion thermal noise, so the 12 kOhm degeneration cuts gm_eq from 65 to about 25 uS} 760 -70 0 0 0.2 0.2 {}
+T {fold sources 3.9 uA, V_SD 0.11 V at ss_cold. The kit PMOS makes 1.5 to 4 times its weak-inversion thermal noise (gm_eq 65 uS at 4 uA undegenerated), so the 12 kOhm degeneration is the largest noise cut left within the headroom} 760 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l17 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 940 0 0 0 {name=l18 sig_type=std_logic lab=VBPL}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 500 1410 0 1 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 1440 0 0 {name=l170 sig_type=std_logic lab=HM}
 C {lab_pin.sym} 500 1470 0 1 {name=l171 sig_type=std_logic lab=HM}
 C {lab_pin.sym} 500 1440 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {source bank: the bank side of the pair, divided by about 1000 into SUM} 520 1370 0 0 0.2 0.2 {}
+T {source bank: the bank side of the pair, divided by about 300 into SUM} 520 1370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1440 0 0 {name=MHS l=13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 1410 0 1 {name=l173 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 1440 0 0 {name=l174 sig_type=std_logic lab=HM}
