@@ -19,9 +19,9 @@ destroy all
 alterparam vthr = $vthr_v
 
 foreach leak_na 0 1 2
-  set low_e = 3000
-  set high_e = 5000
-  foreach step 1 2 3 4 5 6 7 8 9 10 11
+  set low_e = 2500
+  set high_e = 6500
+  foreach step 1 2 3 4 5 6 7 8 9 10 11 12
     if $step eq 1
       set q = $low_e
     else

@@ -1,7 +1,8 @@
 """Operating-point bench: the whole channel's DC operating point at reltol 1e-5, with the transient
 fallback turned off, over leakage and trim code at the corner it runs at, with VTHR far below the
-baseline as every bench starts it, and apart from those with VTHR near and above the baseline.
-Codes 00000 and 11111 load the comparator's preamp unevenly."""
+baseline as every bench starts it, and apart from those with VTHR just under and above the
+baseline, which the holder keeps near VREF_SH (0.75 V). Codes 00000 and 11111 load the
+comparator's preamp unevenly."""
 import itertools
 import os
 from pathlib import Path
@@ -10,7 +11,7 @@ from goukev.cosim import Runner, code_bits, command
 from goukev.runlog import BenchError, figure, records
 
 LEAKAGES = ("0", "1n", "2n")
-# far below the baseline, as the benches start; then 10 mV under it and above it
+# far below the baseline, as the benches start; then just under it and above it
 VTHRS = (0.2, 0.3)
 NEAR = (0.74, 0.8)
 CODES = (0, 16, 31)
