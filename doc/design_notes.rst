@@ -324,11 +324,16 @@ Resistor loads and a series hysteresis source
    level restorer's trip; high-impedance inner nodes of the chain. Fix: PMOS diode loads and one
    0.3u/14u hysteresis source (50 of 50 operating points). Run: dev decks.
 
-HIT's edges kick the bias lines
+HIT's release stops the transient
    Seen: with VTHR 5 mV under the baseline, the linearity transient stopped with "timestep too
    small" at node iref as HIT released after a pulse, with the first and the second comparator.
-   Cause: HIT's edges reach VBN through the comparator's tail gates; 0.5 pF more on VBN let the
-   run through. Fix: 0.5 pF cap_cmim on VBN inside the comparator. Run: linearity, tt.
+   0.5 pF more on VBN let the run through at tt but not at ff_hot, where 1 pF on any of VBN, VBP
+   or IREF did, and 1 pF on IREF did not at tt. Cause: numerical; the release is a regenerative
+   edge driven by a slow input, and ngspice's default absolute tolerances (1 pA, 10 fC) are as
+   large as the holder's currents and the pulses' charge. Fix: abstol 1e-13 and chgtol 1e-15 for
+   every run (the sign-off's [spice] options), with which linearity runs at every corner; the
+   comparator keeps 0.5 pF on VBN against the kick of HIT's edges on the bias line.
+   Run: linearity, tt and ff_hot.
 
 Second comparator pass, not taken
    Seen: a 12u/1u pair at 1.4 uA, 2.8u/1u loads and a 1.2u/1.2u second stage brought sigma(Vos)
