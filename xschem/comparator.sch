@@ -165,4 +165,4 @@ C {lab_pin.sym} 1440 1010 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1800 980 0 0 {name=CBN model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 950 0 1 {name=l95 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1800 1010 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {0.5 pF on VBN: HIT's edges kick the tail gates, and the kick reached every block's bias (a slow release stopped the transient at IREF)} 1840 940 0 0 0.2 0.2 {}
+T {0.5 pF on VBN: HIT edges kick the tail gates, and the kick would reach every block bias through the line} 1840 940 0 0 0.2 0.2 {}
