@@ -135,11 +135,12 @@ def seed_errors(path, vdd, seed):
     wave = read_columns(path, ["hit"] + BITS + ["done", "sampling"])
     if wave["done"][-1] < vdd / 2:
         raise BenchError("the trim search never finished")
-    trials = decisions(wave, vdd)
+    final = code_at(wave, len(wave["time"]) - 1, vdd)
+    trials = decisions(wave, vdd, final)
     if len(trials) != 5:
         raise BenchError(f"expected five trim decisions, saw {len(trials)}")
-    final = code_at(wave, len(wave["time"]) - 1, vdd)
-    trim = trim_errors(trials, final)
+    trim = trim_errors([(code, hit) for code, hit, _ in trials], final)
+    figure(f"noisy_decisions_seed{seed}", sum(not clear for _, _, clear in trials))
     after = wave["time"] >= COUNT_FROM_S
     edges = rising_edges(wave["time"][after], wave["hit"][after], 0.3 * vdd, 0.7 * vdd)
     counting = count_errors(edges, [(start, charge > THRESHOLD_E) for start, charge in PULSES], WINDOW_S)

@@ -73,15 +73,24 @@ def test_decisions_read_code_and_hit_in_each_window():
     time = np.arange(0, 10, 0.1)
     wave = {"time": time, "sampling": square(time, [(1, 2), (5, 6)]), "hit": square(time, [(0.5, 3)]),
             "t4": square(time, [(0, 10)]), "t3": square(time, [(4, 10)]), "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
-    assert decisions(wave, 1.2) == [(16, True), (24, False)]
+    assert decisions(wave, 1.2) == [(16, True, True), (24, False, True)]
 
 
-def test_decisions_refuse_a_hit_that_changes_inside_its_window():
+def test_decisions_refuse_a_hit_that_changes_inside_its_window_without_a_final_code():
     time = np.arange(0, 10, 0.1)
     wave = {"time": time, "sampling": square(time, [(1, 2)]), "hit": square(time, [(1.5, 3)]),
             "t4": 0 * time, "t3": 0 * time, "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
     with pytest.raises(BenchError):
         decisions(wave, 1.2)
+
+
+def test_a_noisy_window_takes_the_logic_own_choice_of_its_bit():
+    time = np.arange(0, 10, 0.1)
+    wave = {"time": time, "sampling": square(time, [(1, 2), (5, 6)]), "hit": square(time, [(5.5, 7)]),
+            "t4": square(time, [(0, 10)]), "t3": square(time, [(4, 10)]), "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
+    # the second window tried bit 3; final code 11000 kept it, 10000 cleared it
+    assert decisions(wave, 1.2, 0b11000) == [(16, False, True), (24, True, False)]
+    assert decisions(wave, 1.2, 0b10000) == [(16, False, True), (24, False, False)]
 
 
 def test_the_plain_check_passes_a_clean_log_and_refuses_a_transient_op(tmp_path):

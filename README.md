@@ -26,47 +26,62 @@ binary search sets the trim code. The channel is linear from the noise floor to 
 | Block | File | Ports, in order | What it does |
 |---|---|---|---|
 | csa | `xschem/csa.sch` | VDD VSS IN OUT VREF_CSA RST VBP VCP VBN VCN VBK | NMOS-input folded cascode, Cf = 4 x 5 fF; Krummenacher pair on a 12 nA tail, injector gate held by a slow follower; RST shorts the follower |
-| shaper | `xschem/shaper.sch` | VDD VSS IN OUT VREF_SH RST VBP VCP VBN VCN | Cin = 3 x 5 fF into a folded-cascode OTA with Cfsh = 2 x 5 fF, gain -1.5; slow DC path to VREF_SH, fast while RST is high |
+| shaper | `xschem/shaper.sch` | VDD VSS IN OUT VREF_SH RST VBP VCP VBN VCN | Cin = 6 x 5 fF into a folded-cascode OTA with degenerated fold sources and Cfsh = 4 x 5 fF, gain -1.5; an amplified, bounded-current baseline holder keeps OUT at VREF_SH, boosted while RST is high |
 | comparator | `xschem/comparator.sch` | VDD VSS IN VTHR TRIMP TRIMN HIT VBP VBN | continuous-time two-stage comparator with hysteresis; HIT is high while IN is below the trimmed threshold |
 | trimdac | `xschem/trimdac.sch` | VDD VSS T4 T3 T2 T1 T0 VBD IOUTP IOUTN | 5-bit binary current DAC into the comparator; code 10000 is about zero shift |
 | bias | `xschem/bias.sch` | VDD VSS IREF VBP VCP VBN VCN VBK VBD | cascode bias bus from a 1 uA bench current sunk at IREF |
-| channel | `spice/channel.spice` | VDD VSS IN IREF VREF_CSA VREF_SH VTHR RST T4 T3 T2 T1 T0 HIT | the five cells, wire loads, and kit buffers on RST, T4..T0 and HIT |
+| channel | `spice/channel.spice` | VDD VSS IN IREF VREF_CSA VREF_SH VTHR RST T4 T3 T2 T1 T0 HIT | the bias cell, kit buffers on RST, T4..T0 and HIT, and the front end below the bias bus (`frontend`: csa, shaper, comparator, DAC and wire loads) |
 | trim_search | `rtl/trim_search.sv` | clk rst_n start hit, trim[4:0] done | binary search of the trim code, MSB first, 50 MHz |
 
 The bench references are VREF_CSA = 0.40 V, VREF_SH = 0.75 V and VTHR, each through 10 kOhm with
 1 pF. The sensor model (`spice/sensor.spice`) is 100 fF with a DC leakage of 0 to 2 nA, whose shot
-noise it adds in `.noise`, and up to six 10 ns charge pulses.
+noise it adds in `.noise`, and up to six 10 ns charge pulses. Every simulation runs at reltol 1e-5
+with abstol 1e-13 and chgtol 1e-15, ten times under ngspice's defaults, because the holder and the
+injector move pA and the pulses fC.
 
 ## Results
 
-All figures below are schematic figures of the first cut, from run C2: `bash .ci/run` (which runs
-`make check`, and with it `signoff run signoff/goukev.toml`) on a clean clone of the commit that brings
-this table, on 2026-12-19, configuration `goukev`, with the bench and corner named in each row. The verdict of
-that run is SIGNOFF OPEN: everything that failed is on the pending list, so the channel is not
-signed off.
+The figures below are schematic figures from run C3: `signoff run signoff/goukev.toml` on commit
+56e7289 (the second shaper, the first-cut csa and the faster comparator), made by
+`signoff run signoff/goukev.toml --only faults`, whose clean run is the whole specification, on
+2026-12-20, configuration `goukev`, with the bench and corner named in each row; the channel row
+comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
+this table. No core is drawn yet, so the extracted column is empty. The verdict of the sign-off is
+SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
+not signed off. The design notes name the dev runs behind every cause.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| channel (`channel`): trim and count errors, whole channel with its logic | 0 | 0 | | | met |
-| count (`count`): wrong counts, thresholds near 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | met |
-| inl (`linearity`) | <= 1 % | 0.88 % | 0.29 % | 1.49 % | pending |
-| enc (`noise`), 1 nA | <= 140 e- | 196 e- | no operating point | 210 e- | pending |
-| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.84 % over 28 samples | | | pending (2 samples stop) |
-| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 70.7 e- over 21 samples | | | pending (9 samples stop) |
-| thr_dispersion_untrimmed (`trim`), reported | | 349 e- over 22 samples | | | stretch |
-| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 35 e- | no operating point | 16 e- | pending |
-| recovery_residual (`recovery`) | <= 1 % | 0.15 % | 0.11 % | 1.71 % | pending |
-| recovery_reading (`recovery`) | <= 2 % | 2.04 % | 1.50 % | 29.7 % | pending |
-| power (`power`), 1.2 V, 27 C | <= 50 uW | 30.4 uW | | | met |
-| csa_pm (`stability_csa`) | >= 50 deg | 64.5 | 66.2 | 64.2 | met (method not cross-checked) |
-| shaper_pm (`stability_shaper`) | >= 50 deg | 55.1 | 53.2 | 65.1 | met (method not cross-checked) |
-| startup (`startup`) | <= 2,000 us | >= 2,100 us | >= 2,100 us | 52 us | pending |
-| model_reading, model_low, logic_bench, logic_reset, flow rows | | | | | not built, pending |
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Extracted | Status |
+|---|---|---|---|---|---|---|
+| channel (`channel`): trim and count errors under noise, two seeds | 0 | CHANNEL | | | not drawn | CHSTATUS |
+| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not drawn | met |
+| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | not drawn | met |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | not drawn | pending |
+| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not drawn | pending (1 sample stops) |
+| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not drawn | pending (7 out of range, 2 stop) |
+| thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not drawn | stretch |
+| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not drawn | met |
+| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | not drawn | met |
+| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | not drawn | pending |
+| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not drawn | met |
+| csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | not drawn | met |
+| csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
+| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | not drawn | met |
+| shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | | step within 3.5 deg |
+| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | not drawn | met |
+| model, logic and flow rows | | | | | | not built, pending |
 
-"No operating point" means that ngspice fell back to a transient operating point, which the bench
-refuses. The untrimmed and trimmed thresholds sit near 5,000 e- rather than 4,000 e- because VTHR
-is placed at the 4,000 e- peak and the comparator needs overdrive and time to fire on a 25 ns peak.
-The sign-off took 21 minutes of wall time on 8 cores (run C2 prints it).
+The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
+csa gives 151 e-, the shaper with the comparator as its load 89 e- (14 e- of it below 100 kHz,
+where the holder acts), the bias lines 62 e- and the leakage 34 e-. The operating-point bench
+(`operating`, a goal of the sign-off) finds every operating point that the benches start from at
+every corner. The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
+at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
+(`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
+caught through the inl row in run C3 (1.68 % at ss_cold). Run C3 took 22 minutes of wall time on
+8 cores.
+
+Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
+(`crossed/crossed.toml`); its results are in the design notes.
 
 ## Setting up and running
 
@@ -93,7 +108,8 @@ prints. While designing, one bench runs at one corner with
 | `spice/` | the channel and the sensor model |
 | `rtl/` | the trim search |
 | `benches/` | ngspice decks, one a bench, and the d_cosim shell of the trim search |
-| `goukev/` | measurements that read the benches' output, and the trim bench |
-| `tests/` | tests of the measurements |
+| `goukev/` | measurements that read the benches' output, and the command benches (noise, stability, trim, channel, operating points) |
+| `tests/` | tests of the measurements; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossed/` | the configuration of the crossed corners, outside CI |
 | `doc/` | design review table and design notes |
