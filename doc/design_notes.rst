@@ -345,6 +345,61 @@ Second comparator pass, not taken
    preamp gain still dominates (2.3 mV). Fix: the channel keeps the first pass; the offset stays
    open. Run: dev mismatch and delay decks; operating, linearity, channel.
 
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once at the crossings of the specification's
+ranges (``crossed/crossed.toml``): the csa and shaper stability benches, the count bench for the
+comparator and DAC in the whole channel, and the power bench for the bias. Run X1, on commit
+7200a38 (the design of run C3), gave SIGNOFF PASS with nothing missed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - csa_pm (deg)
+     - shaper_pm (deg)
+     - count errors
+     - idle power (uW)
+   * - ss, 1.08 V, 70 C, res/cap wcs
+     - 80.7
+     - 61.7
+     - 0
+     - 28.1
+   * - ff, 1.08 V, 70 C, res/cap bcs
+     - 79.2
+     - 58.6
+     - 0
+     - 33.1
+   * - ff, 1.32 V, 0 C, res/cap bcs
+     - 78.9
+     - 54.2
+     - 0
+     - 42.6
+   * - sf, 1.2 V, 27 C
+     - 80.9
+     - 57.4
+     - 0
+     - 33.2
+   * - fs, 1.2 V, 27 C
+     - 79.3
+     - 56.7
+     - 0
+     - 36.1
+   * - ss, 1.08 V, 0 C, res/cap bcs
+     - 82.1
+     - 56.8
+     - 0
+     - 26.2
+   * - ff, 1.32 V, 70 C, res/cap wcs
+     - 76.5
+     - 54.8
+     - 0
+     - 43.9
+
+The trim DAC has no short bench of its own yet; it is exercised only through the count bench at
+code 10000.
+
 Benches
 -------
 
