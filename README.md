@@ -52,7 +52,7 @@ not signed off. The design notes name the dev runs behind every cause.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Extracted | Status |
 |---|---|---|---|---|---|---|
-| channel (`channel`): trim and count errors under noise, two seeds | 0 | CHANNEL | | | not drawn | CHSTATUS |
+| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not drawn | pending |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not drawn | met |
 | inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | not drawn | met |
 | enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | not drawn | pending |
