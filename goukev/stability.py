@@ -2,9 +2,8 @@
 from two-port admittances; shaper: injection at VREF_SH, and the OTA's DC gain), Tian's probe in a
 copy of the cell, and the phase margin that the overshoot of a charge step implies.
 
-The csa's row takes the two-port figure and the shaper's the probe's: injection at the OTA's
-non-inverting input reads the shaper's margin high (design notes, "Loop gain where no series probe
-fits")."""
+The csa's row takes the two-port figure and the shaper's the probe's, because injection at the
+OTA's non-inverting input reads the shaper's margin high."""
 import math
 import os
 import re
