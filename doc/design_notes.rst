@@ -499,3 +499,20 @@ Operating points that depend on the starting guess
    VREF_SH, where the baseline holder keeps it, made the trim sample and the stability bench
    converge; the same nodeset in the shaper-alone noise copy made it fail, so the copies do without.
    Run: trim sample 1 (dev), stability_csa and noise, tt.
+
+HIT chatters inside a trim window under noise
+   Seen: with noise over the whole run, the channel bench stopped with "HIT changed inside the
+   window at 2.507 us" (run C3). Cause: at the trim's decision level the noise crosses the
+   comparator's threshold within one 8-sample window, which the logic settles by its majority.
+   Fix: a window whose HIT changes takes the logic's own choice of that bit from its final code,
+   only clear windows are checked, and the bench prints the number of noisy decisions (2 and 1 for
+   the two seeds in run C4). Run: channel, tt.
+
+Trim bench cost
+   Seen: the trim bench took about 137 of the first cut's 179 CPU-minutes of sign-off, 24 runs a
+   sample. Fix: trials end at 0.4 us, and the trimmed threshold is bisected within 60 e- of its
+   prediction from the untrimmed threshold and the two codes' trip points (a higher trip point
+   needs that much more charge at the nominal gain), with the whole bracket as a fallback. In run
+   C3 the whole sign-off took 142 CPU-minutes with the noise, stability and operating benches added;
+   in a dev run of 4 samples the prediction fell 15 and 33 e- from the bisected threshold.
+   Run: trim, tt, 4 samples (dev) and run C3.
