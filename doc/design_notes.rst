@@ -142,8 +142,8 @@ Second csa pass, not taken
    op_failures to 0 at every corner. The same netlist stopped the startup bench's operating point
    at ss_cold and raised INL at ff_hot to 1.006 %, against 0.64 % with the first-cut csa.
    Cause: not isolated; the csa and the holder converge together or not, and one reorder of
-   devices in the netlist changed the outcome. Fix: the channel keeps the first-cut csa; the pass
-   stays on its branch as the first of the attempts on ENC. Run: operating, noise, recovery,
+   devices in the netlist changed the outcome. Fix: the channel keeps the first-cut csa; this pass
+   counts as the first recorded attempt on ENC. Run: operating, noise, recovery,
    linearity, startup, three corners.
 
 Injector follower: residual against reset settling
