@@ -516,3 +516,10 @@ Trim bench cost
    C3 the whole sign-off took 142 CPU-minutes with the noise, stability and operating benches added;
    in a dev run of 4 samples the prediction fell 15 and 33 e- from the bisected threshold.
    Run: trim, tt, 4 samples (dev) and run C3.
+
+A goal on a figure that no row reads
+   Seen: the clean-clone CI run C5 (commit 7421faa) ended SIGNOFF FAIL on its one goal, "this run
+   measured no figure operating.op_failures", with every spec failure on the pending list. Cause:
+   the sign-off runs only the benches that rows read, and no locked row reads the operating
+   bench. Fix: the goal is gone; the operating bench stays for `signoff sim` while designing, and
+   every bench still refuses an operating point that fell back to a transient one. Run: C5.

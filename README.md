@@ -73,8 +73,9 @@ not signed off. The design notes name the dev runs behind every cause.
 The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
 csa gives 151 e-, the shaper with the comparator as its load 89 e- (14 e- of it below 100 kHz,
 where the holder acts), the bias lines 62 e- and the leakage 34 e-. The operating-point bench
-(`operating`, a goal of the sign-off) finds every operating point that the benches start from at
-every corner. The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
+(`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
+point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
+commit 7827107, the circuits of run C3). The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
 at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
 caught through the inl row in run C3 (1.68 % at ss_cold). Run C3 took 22 minutes of wall time on
