@@ -78,8 +78,10 @@ point that the benches start from at every corner (`signoff sim signoff/goukev.t
 commit 7827107, the circuits of run C3). The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
 at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
-caught through the inl row in run C3 (1.68 % at ss_cold). Run C3 took 22 minutes of wall time on
-8 cores.
+caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
+7421faa) and C6 (commit bb40dec, `bash .ci/run`) gave every figure of this table again; C5 ended on
+a goal that has since been removed (design notes), and C6 ended SIGNOFF OPEN with 74 tests passed,
+after 1,452 s of sign-off and 24 minutes in all on 8 cores.
 
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
 (`crossed/crossed.toml`); its results are in the design notes.
