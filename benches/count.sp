@@ -1,6 +1,7 @@
 goukev count: HIT edges for pulse trains above and below two thresholds, whole channel on transistors
 * Thresholds at 4,000 and 30,000 e- from this corner's baseline and gain. Trains 1 and 2 put pulses
 * 15 % either side of 4,000 e-, the second after full scale; train 3 does so around 30,000 e-.
+* Serves the count row.
 .include benches/defaults.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-5

@@ -3,7 +3,8 @@ goukev stability_csa: return ratio of the charge-sensitive amplifier in the chan
 * ports. AC currents are injected at IN and then at OUT; the return ratio comes from the
 * admittance determinant, T = Y12 (Y12 - Y21) / (Y11 Y22 - Y12^2), which holds while the rest of
 * the two-port is reciprocal (Cf, wiring, device capacitances). The channel loads OUT as in use.
-* OUT's response to 500 e- arriving in 0.3 ns at IN is written for the step figure.
+* OUT's response to 500 e- arriving in 0.3 ns at IN is written for the step figure. Serves csa_pm,
+* through goukev.stability, which adds Tian's probe in a copy of the cell.
 .include benches/defaults.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-5

@@ -2,7 +2,8 @@ goukev stability_shaper: loop gain of the shaper in the channel by injection at 
 * The loop closes inside the cell. The AC source drives VREF_SH, the OTA's non-inverting input,
 * and T = v(SUM) / (v(VREF_SH) - v(SUM)). The channel loads the loop as in use: the csa drives IN,
 * and the comparator idles with the DAC at 10000. OUT's response to 80 aC
-* injected into the summing node is written for the step figure.
+* injected into the summing node is written for the step figure. goukev.stability adds Tian's
+* probe in a copy of the cell, whose margin serves the shaper_pm row.
 .include benches/defaults.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-5

@@ -195,6 +195,7 @@ C {lab_pin.sym} 1180 960 0 0 {name=l118 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1220 990 0 1 {name=l119 sig_type=std_logic lab=HT}
 C {lab_pin.sym} 1220 960 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=MHL1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {amplifier mirror, 1u/4u PMOS at 50 nA a side: long L for the gain of about 100} 1480 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 930 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 960 0 0 {name=l122 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1460 990 0 1 {name=l123 sig_type=std_logic lab=HD}
