@@ -238,19 +238,3 @@ C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CCP model=cap_cmim w=18.26e-6 l=1
 C {lab_pin.sym} 1400 1770 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 1830 0 1 {name=l142 sig_type=std_logic lab=VCP}
 T {0.5 pF on VCP at MPC: holds the fold cascode gate, so the fold node does not bounce the bias line} 1460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1800 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1800 1770 0 1 {name=l143 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1800 1830 0 1 {name=l144 sig_type=std_logic lab=VSS}
-T {wire load IN} 1860 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 1800 0 0 {name=CWOUT model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2200 1770 0 1 {name=l145 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2200 1830 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {wire load OUT} 2260 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 2100 0 0 {name=CWF model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 2070 0 1 {name=l147 sig_type=std_logic lab=FOLD}
-C {lab_pin.sym} 200 2130 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {wire load FOLD} 260 2040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 2100 0 0 {name=CWNI model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 2070 0 1 {name=l149 sig_type=std_logic lab=NI}
-C {lab_pin.sym} 600 2130 0 1 {name=l150 sig_type=std_logic lab=VSS}
-T {wire load NI} 660 2040 0 0 0.2 0.2 {}

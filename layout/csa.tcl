@@ -1,0 +1,538 @@
+# csa core layout: kit device generators, hand-placed wires, written to build/layout/csa.gds
+#
+# Floorplan. One row of MOS devices, gates up, with their substrate or NWell ties in a strip
+# below. Above the row runs a channel of horizontal Metal3 tracks, one net a track, reached by
+# Metal2 stubs from the devices. Above the channel sit the MIM caps (Metal5 and TopMetal1),
+# which drop to their tracks on Metal4.
+#
+# IN. The lowest tracks are VSS, IN, VSS, so the IN track has a grounded track on each side.
+# Every IN terminal (MK1, MIN, MKI, Cf) sits in one short stretch of the row, and every device
+# with a VDD terminal lies to its right, so no VDD stub, track or drop runs over or beside IN.
+# MKI's own source is the only VDD next to IN.
+#
+# Matching. MK1 and MK2 (0.2/10, one finger each) are drawn as one two-finger device with
+# split gates, so they share the TAIL diffusion and face the same way, with a dummy of the
+# same size at each end. MKI and MKD share their VDD source the same way. MFP1 and MFP2 share
+# gate and source. MF1 and MF2 differ in L (40 and 39.2 um), so they cannot share a finger:
+# they are placed mirrored about their common FT strip with dummies at the ends. No single-finger
+# pair can be interdigitated. Cf is a 4 x 4 array of equal units: the four active ones in the
+# centre, ringed by dummies. The two dummies below the centre have both plates on IN and carry
+# the top plate out of the ring; the other ten have both plates on VSS. Both kinds are shorted,
+# so LVS drops them.
+
+# DEVICE SIZES (xschem/csa.sch): model, total W, L, fingers
+set size(MIN)   {nmos 6    0.13 2}
+set size(MINC)  {nmos 10   0.5  2}
+set size(MPS)   {pmos 46   1    10}
+set size(MPC)   {pmos 6    0.5  2}
+set size(MNC)   {nmos 3    2    2}
+set size(MNS)   {nmos 4    2    2}    ;# MNS1, MNS2
+set size(MKT)   {nmos 4.36 10   1}    ;# MKT1..4
+set size(MK)    {nmos 0.2  10   1}    ;# MK1, MK2
+set size(MKD)   {pmos 0.15 10   1}    ;# MKD, MKI
+set size(MF1)   {nmos 0.15 40   1}
+set size(MF2)   {nmos 0.15 39.2 1}
+set size(MFP)   {pmos 0.15 20   1}    ;# MFP1, MFP2
+set size(MFT)   {nmos 0.5  40   1}    ;# MFT1..8
+set size(MKS)   {pmos 0.3  0.13 1}
+set size(MKSD)  {pmos 0.15 0.13 1}
+set size(MRN)   {nmos 0.3  0.13 1}
+set size(MRP)   {pmos 0.6  0.13 1}
+
+# MIM sides in um (cap_cmim)
+set cf_side   1.826      ;# 5 fF unit, XCF1..4
+set cap_side(XCBP) 25.82
+set cap_side(XCK)  18.26
+set cap_side(XCBN) 18.26
+set cap_side(XCCN) 18.26
+set cap_side(XCCP) 18.26
+
+# PITCHES AND CLEARANCES (um)
+set device_gap  0.6      ;# between devices of one group
+set group_gap   1.6      ;# between groups
+set track_pitch 0.6
+set track_y0    1.0      ;# centre of track 0, above the gate bars at y = 0
+set cf_pitch    3.6      ;# 1.64 um TopMetal1 space between units
+set cap_gap     2.5
+
+set root [pwd]
+set work $root/build/layout/csa_cells
+file mkdir $work
+
+# GEOMETRY HELPERS
+proc snap {value} { return [format %.3f [expr {round($value / 0.005) * 0.005}]] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [snap $x0] [snap $y0] [snap $x1] [snap $y1]
+    paint $layer
+}
+
+# a via of the given type, 0.2 um square, centred
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc extent {layers names} {
+    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
+    foreach name $names {
+        if {![dict exists $layers $name]} continue
+        foreach r [dict get $layers $name] {
+            set x0 [expr {min($x0, [lindex $r 0])}]
+            set y0 [expr {min($y0, [lindex $r 1])}]
+            set x1 [expr {max($x1, [lindex $r 2])}]
+            set y1 [expr {max($y1, [lindex $r 3])}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# rectangles of a cell written by Magic, by layer, in um
+proc read_mag {file} {
+    set layers [dict create]
+    set layer ""
+    set bbox {}
+    set handle [open $file]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            dict lappend layers $layer [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
+                                            [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+        }
+        if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
+            set bbox [list [expr {$x0 * 0.005}] [expr {$y0 * 0.005}] \
+                           [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+        }
+    }
+    close $handle
+    if {$bbox eq ""} {
+        set bbox [extent $layers [lsearch -all -inline -not [dict keys $layers] checkpaint]]
+    }
+    dict set layers FIXED_BBOX [list $bbox]
+    return $layers
+}
+
+# contacts of one kind merged into columns (same x extent), sorted left to right
+proc columns {rects} {
+    set merged [dict create]
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set key "$x0 $x1"
+        if {[dict exists $merged $key]} {
+            lassign [dict get $merged $key] a b c d
+            dict set merged $key [list $x0 [expr {min($b, $y0)}] $x1 [expr {max($d, $y1)}]]
+        } else {
+            dict set merged $key $r
+        }
+    }
+    return [lsort -real -index 0 [dict values $merged]]
+}
+
+# GENERATED CELLS
+# Each device is generated once in a scratch cell and read back, so that the row can be packed
+# before anything is placed. gate_to_polycont is raised from 0.22 um because the generator's
+# narrow devices (0.15 and 0.2 um) otherwise put the gate contact's Metal1 0.135 um from the
+# drain's (M1.b), and the gate bar here is wider than the generator's to enclose its via.
+set generated [dict create]
+proc generate {key generator params} {
+    global generated work
+    if {[dict exists $generated $key]} { return [dict get $generated $key] }
+    load csa_scratch -silent
+    box values 0 0 0 0
+    set instance scratch_[dict size $generated]
+    magic::gencell $generator $instance {*}$params
+    select cell $instance
+    set cell [instance list celldef $instance]
+    cd $work
+    writeall force $cell
+    set layers [read_mag $work/$cell.mag]
+    dict set generated $key [list $cell $layers]
+    load csa -silent
+    return [list $cell $layers]
+}
+
+proc mos_cell {model w l nf split dummy} {
+    set vias [expr {$dummy ? 0 : 100}]
+    set params [list w $w l $l nf $nf topc 1 botc 0 guard 0 viagate 0 viasrc $vias viadrn $vias \
+                    conn_gates [expr {!$split}] gate_to_polycont 0.34]
+    return [generate "$model $w $l $nf $split $dummy" sg13g2::sg13_lv_$model $params]
+}
+
+proc cap_cell {side} {
+    return [generate "cmim $side" sg13g2::cap_cmim [list w $side l $side wmin 1.14 lmin 1.14]]
+}
+
+# DEVICE ROW
+# A device is {name size_key fingers strip_nets gate_nets dummy}: one net a source/drain strip,
+# left to right, and one a gate. A group shares one tie strip and, for PMOS, one NWell.
+proc device {name key strips gates {dummy 0}} {
+    return [list $name $key $strips $gates $dummy]
+}
+
+set stubs {}          ;# {net x y_from} Metal2 up to the net's track
+set drops {}          ;# {net x y_from} Metal4 down to the net's track
+set row_x 0
+
+proc place_group {tie_side devices} {
+    global size device_gap group_gap row_x stubs
+    set model [lindex $size([lindex $devices 0 1]) 0]
+    set x [expr {$row_x + 0.5}]
+    set group_x0 $x
+    set core_y0 1e9
+    set core_y1 -1e9
+    set placed {}
+    foreach dev $devices {
+        lassign $dev name key strips gates dummy
+        lassign $size($key) model w l nf
+        set fingers [expr {[llength $strips] - 1}]
+        set split [expr {[llength [lsort -unique $gates]] > 1}]
+        lassign [mos_cell $model [expr {double($w) / $nf}] $l $fingers $split $dummy] cell layers
+        set diff [string index $model 0]diff
+        set contacts [columns [dict get $layers ${diff}c]]
+        set polys [columns [dict get $layers polycont]]
+        lassign [extent $layers "$diff ${diff}c poly polycont $model"] cx0 cy0 cx1 cy1
+        # gate bar top at y = 0, first strip 0.8 um into the footprint
+        set pc_top [lindex [extent $layers polycont] 3]
+        set dx [expr {$x + 0.8 - [lindex $contacts 0 0]}]
+        set dy [expr {-($pc_top + 0.035)}]
+        lassign [lindex [dict get $layers FIXED_BBOX] 0] fx0 fy0
+        box values [snap [expr {$fx0 + $dx}]] [snap [expr {$fy0 + $dy}]] \
+                   [snap [expr {$fx0 + $dx}]] [snap [expr {$fy0 + $dy}]]
+        getcell $cell
+        identify $name
+        select cell $name
+        if {abs([lindex [box values] 0] - [snap [expr {$fx0 + $dx}]]) > 0.003} { error "$name placed off" }
+        lappend placed [list $dev $model $dx $dy $contacts $polys]
+        set core_y0 [expr {min($core_y0, $cy0 + $dy)}]
+        set x [expr {[lindex $contacts end 2] + $dx + 0.8 + $device_gap}]
+    }
+    set group_x1 [expr {$x - $device_gap}]
+
+    # tie strip below the group
+    set tie_top [expr {$core_y0 - 0.45}]
+    set tie_bottom [expr {$tie_top - 0.36}]
+    set tie_x0 [expr {$group_x0 - 0.5}]
+    set tie_x1 [expr {$group_x1 + 0.5}]
+    set tie_net [expr {$model eq "nmos" ? "VSS" : "VDD"}]
+    set tie_diff [expr {$model eq "nmos" ? "psubdiff" : "nsubdiff"}]
+    rect $tie_diff $tie_x0 $tie_bottom $tie_x1 $tie_top
+    rect ${tie_diff}cont [expr {$tie_x0 + 0.07}] [expr {$tie_bottom + 0.1}] \
+                         [expr {$tie_x1 - 0.07}] [expr {$tie_top - 0.1}]
+    rect metal1 $tie_x0 [expr {$tie_bottom + 0.03}] $tie_x1 [expr {$tie_top - 0.03}]
+    set tie_y [expr {($tie_bottom + $tie_top) / 2}]
+    set tie_stub_x [expr {$tie_side eq "left" ? $tie_x0 + 0.15 : $tie_x1 - 0.15}]
+    via via1 $tie_stub_x $tie_y
+    lappend stubs [list $tie_net $tie_stub_x [expr {$tie_y - 0.15}]]
+    if {$model eq "pmos"} {
+        rect nwell [expr {$tie_x0 - 0.35}] [expr {$tie_bottom - 0.35}] \
+                   [expr {$tie_x1 + 0.35}] [expr {0.35}]
+    }
+
+    foreach item $placed {
+        lassign $item dev model dx dy contacts polys
+        lassign $dev name key strips gates dummy
+        set first_x [expr {[lindex $contacts 0 0] + $dx}]
+        set last_x [expr {[lindex $contacts end 2] + $dx}]
+        set bar_y0 [expr {[lindex $polys 0 1] + $dy - 0.035}]
+        set bar_y1 [expr {[lindex $polys 0 3] + $dy + 0.035}]
+        set bar_y [expr {($bar_y0 + $bar_y1) / 2}]
+
+        # strips: Metal1 down toward the tie (area, and the dummies' tie), Metal2 stub up
+        foreach contact $contacts net $strips {
+            lassign $contact sx0 sy0 sx1 sy1
+            set sx0 [expr {$sx0 + $dx}]; set sx1 [expr {$sx1 + $dx}]
+            set sy0 [expr {$sy0 + $dy}]; set sy1 [expr {$sy1 + $dy}]
+            set mid [expr {($sx0 + $sx1) / 2}]
+            if {$dummy} {
+                rect metal1 [expr {$sx0 - 0.07}] $tie_y [expr {$sx1 + 0.07}] $sy1
+            } else {
+                rect metal1 [expr {$sx0 - 0.07}] [expr {$sy0 - 0.2}] [expr {$sx1 + 0.07}] $sy1
+                rect metal2 [expr {$mid - 0.1}] [expr {$sy0 - 0.2}] [expr {$mid + 0.1}] $sy1
+                lappend stubs [list $net $mid [expr {($sy0 + $sy1) / 2}]]
+            }
+        }
+
+        # gates: Metal1 bar from the contacts to a via beside the outer strip
+        set left_x [expr {$first_x - 0.45}]
+        set right_x [expr {$last_x + 0.45}]
+        if {$dummy} {
+            rect metal1 [expr {$left_x - 0.1}] $bar_y0 [expr {[lindex $polys end 2] + $dx}] $bar_y1
+            rect metal1 [expr {$left_x - 0.1}] $tie_y [expr {$left_x + 0.1}] $bar_y1
+        } elseif {[llength [lsort -unique $gates]] > 1} {
+            rect metal1 [expr {$left_x - 0.15}] $bar_y0 [expr {[lindex $polys 0 2] + $dx}] $bar_y1
+            rect metal1 [expr {[lindex $polys 1 0] + $dx}] $bar_y0 [expr {$right_x + 0.15}] $bar_y1
+            via via1 $left_x $bar_y
+            via via1 $right_x $bar_y
+            lappend stubs [list [lindex $gates 0] $left_x [expr {$bar_y - 0.15}]]
+            lappend stubs [list [lindex $gates 1] $right_x [expr {$bar_y - 0.15}]]
+        } else {
+            rect metal1 [expr {[lindex $polys 0 0] + $dx}] $bar_y0 [expr {$right_x + 0.15}] $bar_y1
+            via via1 $right_x $bar_y
+            lappend stubs [list [lindex $gates 0] $right_x [expr {$bar_y - 0.15}]]
+        }
+    }
+    set row_x [expr {$tie_x1 + $group_gap}]
+    return [list $group_x0 $group_x1]
+}
+
+load csa -silent
+
+# ROW, LEFT TO RIGHT
+# Krummenacher tail
+place_group left [list \
+    [device XMKT4 MKT {VSS T3} {VBK}] \
+    [device XMKT3 MKT {T3 T2} {VBK}] \
+    [device XMKT2 MKT {T2 T1} {VBK}] \
+    [device XMKT1 MKT {T1 TAIL} {VBK}]]
+
+# Krummenacher pair, shared TAIL: MK2 (OUT) on the left finger, MK1 (VREF_CSA) on the right
+place_group left [list \
+    [device XDK1 MK {VSS VSS} {VSS} 1] \
+    [device XMK MK {KD TAIL IN} {OUT VREF_CSA}] \
+    [device XDK2 MK {VSS VSS} {VSS} 1]]
+
+set min_span [place_group left [list [device XMIN MIN {VSS NI VSS} {IN}]]]
+
+# room above the channel for Cf: the array is centred on MIN
+set cf_centre [expr {([lindex $min_span 0] + [lindex $min_span 1]) / 2}]
+
+# injector and its diode, shared VDD: MKI (KG) on the left finger so IN is the outer strip
+place_group right [list \
+    [device XDKI1 MKD {VDD VDD} {VDD} 1] \
+    [device XMKI MKD {IN VDD KD} {KG KD}] \
+    [device XDKI2 MKD {VDD VDD} {VDD} 1]]
+
+# folded cascode
+place_group left [list [device XMINC MINC {NI FOLD NI} {VCN}]]
+place_group left [list [device XMPS MPS {VDD FOLD VDD FOLD VDD FOLD VDD FOLD VDD FOLD VDD} {VBP}]]
+place_group left [list [device XMPC MPC {FOLD OUT FOLD} {VCP}]]
+place_group left [list \
+    [device XMNC MNC {NS OUT NS} {VCN}] \
+    [device XMNS1 MNS {NS2 NS NS2} {VBN}] \
+    [device XMNS2 MNS {VSS NS2 VSS} {VBN}]]
+
+# reset switches
+place_group left [list [device XMRN MRN {RSTB VSS} {RST}]]
+place_group left [list \
+    [device XMRP MRP {RSTB VDD} {RST}] \
+    [device XMKS MKS {KD KG} {RSTB}] \
+    [device XMKSD MKSD {KG KG} {RST}]]
+
+# slow follower: mirror load sharing gate and source, input pair mirrored about FT
+place_group left [list \
+    [device XDFP1 MFP {VDD VDD} {VDD} 1] \
+    [device XMFP MFP {FA VDD KG} {FA}] \
+    [device XDFP2 MFP {VDD VDD} {VDD} 1]]
+place_group left [list \
+    [device XDF1 MF1 {VSS VSS} {VSS} 1] \
+    [device XMF1 MF1 {FA FT} {KD}] \
+    [device XMF2 MF2 {FT KG} {KG}] \
+    [device XDF2 MF2 {VSS VSS} {VSS} 1]]
+place_group left [list \
+    [device XMFT1 MFT {FT FT1} {VBK}] \
+    [device XMFT2 MFT {FT1 FT2} {VBK}] \
+    [device XMFT3 MFT {FT2 FT3} {VBK}] \
+    [device XMFT4 MFT {FT3 FT4} {VBK}] \
+    [device XMFT5 MFT {FT4 FT5} {VBK}] \
+    [device XMFT6 MFT {FT5 FT6} {VBK}] \
+    [device XMFT7 MFT {FT6 FT7} {VBK}] \
+    [device XMFT8 MFT {FT7 VSS} {VBK}]]
+set row_end $row_x
+
+# MIM CAP PLAN
+# The caps sit above the channel and drop to it on Metal4. Their x places are fixed here so
+# that the tracks can be packed; they are drawn once the channel height is known.
+set cf_half [expr {$cf_side / 2 + 0.6}]
+set cf_x0 [expr {$cf_centre - 1.5 * $cf_pitch}]
+set out_x [expr {$cf_x0 + 3 * $cf_pitch + $cf_half + 1.2}]
+set planned [list [list IN [expr {$cf_x0 + $cf_pitch}]] [list VSS $cf_x0] [list OUT $out_x]]
+
+# decaps right of the array, the VDD ones last so that they stay clear of the IN stretch
+set cap_x [expr {$out_x + $cap_gap}]
+set caps {}
+foreach {name top bottom} {XCBN VBN VSS  XCCN VCN VSS  XCCP VDD VCP  XCBP VDD VBP  XCK KG VDD} {
+    set plate [expr {$cap_side($name) + 1.2}]
+    lappend caps [list $name $cap_x $plate $top $bottom]
+    lappend planned [list $top [expr {$cap_x + 0.3 * $plate}]] [list $bottom [expr {$cap_x + 0.7 * $plate}]]
+    set cap_x [expr {$cap_x + $plate + $cap_gap}]
+}
+
+# CHANNEL TRACKS
+# VSS on track 0, IN on track 1, VSS again on track 2 along the IN stretch; the other nets
+# packed left edge first from track 3.
+proc net_xs {net} {
+    global stubs planned
+    set xs {}
+    foreach item [concat $stubs $planned] {
+        if {[lindex $item 0] eq $net} { lappend xs [lindex $item 1] }
+    }
+    return [lsort -real $xs]
+}
+
+set in_xs [net_xs IN]
+set shield_x0 [expr {[lindex $in_xs 0] - 2.0}]
+set shield_x1 [expr {[lindex $in_xs end] + 2.0}]
+foreach item [concat $stubs $planned] {
+    lassign $item net x
+    if {$net eq "VDD" && $x > $shield_x0 - 1 && $x < $shield_x1 + 1} {
+        error "VDD at x = $x runs beside IN"
+    }
+}
+
+set tracks [dict create VSS 0 IN 1]
+set spans {}
+foreach net [lsort -unique [lmap item [concat $stubs $planned] {lindex $item 0}]] {
+    if {$net in {VSS IN}} continue
+    set xs [net_xs $net]
+    lappend spans [list $net [expr {[lindex $xs 0] - 0.25}] \
+                             [expr {max([lindex $xs end] + 0.25, [lindex $xs 0] + 0.55)}]]
+}
+set track_end {}
+foreach span [lsort -real -index 1 $spans] {
+    lassign $span net x0 x1
+    set slot 0
+    while {$slot < [llength $track_end] && [lindex $track_end $slot] + 0.4 > $x0} { incr slot }
+    if {$slot == [llength $track_end]} { lappend track_end $x1 } else { lset track_end $slot $x1 }
+    dict set tracks $net [expr {$slot + 3}]
+}
+set track_count [expr {3 + [llength $track_end]}]
+
+proc track_y {net {x ""}} {
+    global tracks track_y0 track_pitch shield_x0 shield_x1
+    set index [dict get $tracks $net]
+    # VSS drops from above stop on the shield track where there is one
+    if {$net eq "VSS" && $x ne "" && $x > $shield_x0 && $x < $shield_x1} { set index 2 }
+    return [expr {$track_y0 + $index * $track_pitch}]
+}
+
+# stubs and tracks
+set all_x [lsort -real [lmap item [concat $stubs $planned] {lindex $item 1}]]
+foreach net [dict keys $tracks] {
+    set xs [net_xs $net]
+    if {$net eq "VSS"} { set xs [list [lindex $all_x 0] [lindex $all_x end]] }
+    set y [track_y $net]
+    rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] \
+                [expr {max([lindex $xs end] + 0.25, [lindex $xs 0] + 0.55)}] [expr {$y + 0.15}]
+}
+set y2 [expr {$track_y0 + 2 * $track_pitch}]
+rect metal3 $shield_x0 [expr {$y2 - 0.15}] $shield_x1 [expr {$y2 + 0.15}]
+
+proc stub {net x y_from} {
+    set y [track_y $net]
+    rect metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$y + 0.15}]
+    via via2 $x $y
+}
+foreach item $stubs { stub {*}$item }
+
+# shield track tied to track 0 just outside the IN stretch, where the row has no stub
+proc free_x {x step} {
+    global stubs
+    while 1 {
+        set clear 1
+        foreach item $stubs {
+            if {abs([lindex $item 1] - $x) < 0.55} { set clear 0; break }
+        }
+        if {$clear} { return $x }
+        set x [expr {$x + $step}]
+    }
+}
+foreach {x step} [list [expr {$shield_x0 + 0.25}] 0.05 [expr {$shield_x1 - 0.25}] -0.05] {
+    set x [free_x $x $step]
+    if {$x > [lindex $in_xs 0] - 0.5 && $x < [lindex $in_xs end] + 0.5} { error "no room for the shield tie" }
+    rect metal2 [expr {$x - 0.1}] [expr {$track_y0 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+    via via2 $x $track_y0
+    via via2 $x $y2
+}
+
+# MIM CAPS
+set cap_y [expr {$track_y0 + $track_count * $track_pitch + 0.6}]
+set plate_y [expr {$cap_y + 3.0}]
+
+proc drop {net x y_top} {
+    set y [track_y $net $x]
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $y_top
+    via via3 $x $y
+}
+
+# top plate: TopMetal1 strip, TopVia1 onto a Metal5 pad, Via4
+proc top_drop {net x plate_mid} {
+    global cap_y
+    rect metal6 [expr {$x - 0.82}] [expr {$cap_y + 0.58}] [expr {$x + 0.82}] $plate_mid
+    rect metal5 [expr {$x - 0.31}] [expr {$cap_y + 0.2}] [expr {$x + 0.31}] [expr {$cap_y + 1.52}]
+    rect via5 [expr {$x - 0.31}] [expr {$cap_y + 0.9}] [expr {$x + 0.31}] [expr {$cap_y + 1.52}]
+    via via4 $x [expr {$cap_y + 0.4}]
+    drop $net $x [expr {$cap_y + 0.55}]
+}
+
+# bottom plate: Metal5 tab, Via4
+proc bottom_drop {net x plate_bottom} {
+    global cap_y
+    rect metal5 [expr {$x - 0.31}] [expr {$cap_y + 0.2}] [expr {$x + 0.31}] [expr {$plate_bottom + 0.1}]
+    via via4 $x [expr {$cap_y + 0.4}]
+    drop $net $x [expr {$cap_y + 0.55}]
+}
+
+# a generated cap with its bottom plate's lower-left corner at (x, y)
+proc place_cap {name side x y} {
+    lassign [cap_cell $side] cell layers
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    getcell $cell
+    identify $name
+}
+
+# Cf: 4 x 4 units, active in the centre
+proc cf_x {i} { global cf_x0 cf_pitch; return [expr {$cf_x0 + $i * $cf_pitch}] }
+proc cf_y {j} { global plate_y cf_pitch cf_half; return [expr {$plate_y + $cf_half + $j * $cf_pitch}] }
+set active {1,1 XCF1 2,1 XCF2 1,2 XCF3 2,2 XCF4}
+for {set i 0} {$i < 4} {incr i} {
+    for {set j 0} {$j < 4} {incr j} {
+        set name [expr {[dict exists $active $i,$j] ? [dict get $active $i,$j] : "XCFD${i}$j"}]
+        place_cap $name $cf_side [expr {[cf_x $i] - $cf_half}] [expr {[cf_y $j] - $cf_half}]
+    }
+}
+set h $cf_half
+set t 0.82
+# OUT on the centre bottom plates; IN on their top plates and on both plates of the two below
+rect metal5 [expr {[cf_x 1] - $h}] [expr {[cf_y 1] - $h}] [expr {[cf_x 2] + $h}] [expr {[cf_y 2] + $h}]
+rect metal5 [expr {[cf_x 1] - $h}] [expr {[cf_y 0] - $h}] [expr {[cf_x 2] + $h}] [expr {[cf_y 0] + $h}]
+rect metal6 [expr {[cf_x 1] - $t}] [expr {[cf_y 0] - $t}] [expr {[cf_x 2] + $t}] [expr {[cf_y 2] + $t}]
+# VSS dummies: left column, top row and right column, both plates
+foreach layer {metal5 metal6} half [list $h $t] {
+    rect $layer [expr {[cf_x 0] - $half}] [expr {[cf_y 0] - $half}] [expr {[cf_x 0] + $half}] [expr {[cf_y 3] + $half}]
+    rect $layer [expr {[cf_x 0] - $half}] [expr {[cf_y 3] - $half}] [expr {[cf_x 3] + $half}] [expr {[cf_y 3] + $half}]
+    rect $layer [expr {[cf_x 3] - $half}] [expr {[cf_y 0] - $half}] [expr {[cf_x 3] + $half}] [expr {[cf_y 3] + $half}]
+}
+foreach {net x} [list IN [cf_x 1] VSS [cf_x 0]] {
+    top_drop $net $x [cf_y 0]
+    bottom_drop $net $x [expr {[cf_y 0] - $h}]
+}
+# OUT leaves the centre on Metal4, under the right column of dummies
+set out_y [expr {([cf_y 1] + [cf_y 2]) / 2}]
+via via4 $cf_centre $out_y
+rect metal4 [expr {$cf_centre - 0.15}] [expr {$out_y - 0.15}] [expr {$out_x + 0.15}] [expr {$out_y + 0.15}]
+drop OUT $out_x [expr {$out_y + 0.15}]
+
+# decaps
+foreach item $caps {
+    lassign $item name x plate top bottom
+    place_cap $name $cap_side($name) $x $plate_y
+    top_drop $top [expr {$x + 0.3 * $plate}] [expr {$plate_y + $plate / 2}]
+    bottom_drop $bottom [expr {$x + 0.7 * $plate}] $plate_y
+}
+
+# PORTS
+# labels on the left end of each port's track, in the schematic's order
+set index 0
+foreach net {VDD VSS IN OUT VREF_CSA RST VBP VCP VBN VCN VBK} {
+    set x [lindex [net_xs $net] 0]
+    if {$net eq "VSS"} { set x [lindex $all_x 0] }
+    set y [track_y $net]
+    box values [snap [expr {$x - 0.25}]] [snap [expr {$y - 0.15}]] [snap [expr {$x + 0.25}]] [snap [expr {$y + 0.15}]]
+    label $net c metal3
+    port make [incr index]
+}
+
+# OUTPUT
+cd $root
+select top cell
+gds write build/layout/csa.gds
+quit -noprompt
