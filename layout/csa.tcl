@@ -50,7 +50,7 @@ set cap_side(XCCP) 18.26
 # PITCHES AND CLEARANCES (um)
 set device_gap  0.6      ;# between devices of one group
 set group_gap   1.6      ;# between groups
-set track_pitch 0.6
+set track_pitch 1.0      ;# 0.7 um between tracks: at 0.3 um, OUT took 19 fF from each neighbour
 set track_y0    1.0      ;# centre of track 0, above the gate bars at y = 0
 set cf_pitch    3.6      ;# 1.64 um TopMetal1 space between units
 set cap_gap     2.5
@@ -242,8 +242,11 @@ proc place_group {tie_side devices} {
             set sx0 [expr {$sx0 + $dx}]; set sx1 [expr {$sx1 + $dx}]
             set sy0 [expr {$sy0 + $dy}]; set sy1 [expr {$sy1 + $dy}]
             set mid [expr {($sx0 + $sx1) / 2}]
-            if {$dummy} {
+            if {$dummy || $net eq $tie_net} {
                 rect metal1 [expr {$sx0 - 0.07}] $tie_y [expr {$sx1 + 0.07}] $sy1
+                if {!$dummy} {
+                    rect metal2 [expr {$mid - 0.1}] [expr {min($sy0 - 0.2, $sy1 - 0.8)}] [expr {$mid + 0.1}] $sy1
+                }
             } else {
                 rect metal1 [expr {$sx0 - 0.07}] [expr {$sy0 - 0.2}] [expr {$sx1 + 0.07}] $sy1
                 rect metal2 [expr {$mid - 0.1}] [expr {$sy0 - 0.2}] [expr {$mid + 0.1}] $sy1
@@ -274,20 +277,129 @@ proc place_group {tie_side devices} {
     return [list $group_x0 $group_x1]
 }
 
+# Devices of 10 um and longer are turned, except the injector pair, a quarter clockwise, so the gate runs along y and the
+# device is a few um wide in the row. The first strip is then on top and takes a stub; the others
+# rise on Metal2 along the left side; the gate contact is on the right, then the gate vias, then
+# the device's own tie strip.
+proc place_turned {devices} {
+    global size device_gap group_gap row_x stubs
+    set x [expr {$row_x + 0.5}]
+    set group_x0 $x
+    set group_y0 0
+    set model ""
+    foreach dev $devices {
+        lassign $dev name key strips gates dummy
+        lassign $size($key) model w l nf
+        set fingers [expr {[llength $strips] - 1}]
+        set split [expr {[llength [lsort -unique $gates]] > 1}]
+        lassign [mos_cell $model [expr {double($w) / $nf}] $l $fingers $split $dummy] cell layers
+        set diff [string index $model 0]diff
+        lassign [extent $layers "$diff ${diff}c $model"] cx0 cy0 cx1 cy1
+        lassign [lindex [dict get $layers FIXED_BBOX] 0] fx0 fy0 fx1 fy1
+
+        # local (x, y) lands on (y + ox, oy - x)
+        set rise [expr {$dummy ? 0.3 : 0.4 + 0.5 * ($fingers - 1) + 0.3}]
+        set ox [expr {$x + $rise - $cy0}]
+        set oy [expr {-0.5 + $cx0}]
+        set bx [snap [expr {$fy0 + $ox}]]
+        set by [snap [expr {$oy - $fx1}]]
+        box values $bx $by $bx $by
+        getcell $cell
+        identify $name
+        select cell $name
+        clockwise 90
+        select cell $name
+        if {abs([lindex [box values] 0] - $bx) > 0.003 || abs([lindex [box values] 1] - $by) > 0.003} {
+            error "$name turned off place"
+        }
+        set bars {}
+        foreach c [columns [dict get $layers ${diff}c]] {
+            lassign $c a b c2 d
+            lappend bars [list [expr {$b + $ox}] [expr {$oy - $c2}] [expr {$d + $ox}] [expr {$oy - $a}]]
+        }
+        set gate_bars {}
+        foreach c [columns [dict get $layers polycont]] {
+            lassign $c a b c2 d
+            lappend gate_bars [list [expr {$b + $ox}] [expr {$oy - $c2}] [expr {$d + $ox}] [expr {$oy - $a}]]
+        }
+        set core_x0 [expr {$cy0 + $ox}]
+        set core_x1 [expr {$cy1 + $ox}]
+        set core_y0 [expr {$oy - $cx1}]
+        set core_y1 [expr {$oy - $cx0}]
+        set gate_x1 [lindex [lsort -real -index 2 $gate_bars] end 2]
+        set group_y0 [expr {min($group_y0, $core_y0)}]
+
+        # gates
+        set via_x [expr {$gate_x1 + 0.45}]
+        set gate_count [expr {$split ? [llength $gates] : 1}]
+        if {!$dummy} {
+            for {set k 0} {$k < $gate_count} {incr k} {
+                lassign [lindex $gate_bars $k] gx0 gy0 gx1 gy1
+                set vx [expr {$via_x + 0.5 * $k}]
+                set vy [expr {$gy1 - 0.3}]
+                rect metal1 $gx0 [expr {$vy - 0.115}] [expr {$vx + 0.15}] [expr {$vy + 0.115}]
+                via via1 $vx $vy
+                lappend stubs [list [lindex $gates $k] $vx [expr {$vy - 0.15}]]
+            }
+        }
+
+        # tie strip beside the gate vias
+        set tie_x0 [expr {$via_x + 0.5 * ($gate_count - 1) + 0.45}]
+        set tie_x1 [expr {$tie_x0 + 0.36}]
+        set tie_net [expr {$model eq "nmos" ? "VSS" : "VDD"}]
+        set tie_diff [expr {$model eq "nmos" ? "psubdiff" : "nsubdiff"}]
+        rect $tie_diff $tie_x0 $core_y0 $tie_x1 $core_y1
+        rect ${tie_diff}cont [expr {$tie_x0 + 0.1}] [expr {$core_y0 + 0.1}] [expr {$tie_x1 - 0.1}] [expr {$core_y1 - 0.1}]
+        rect metal1 [expr {$tie_x0 + 0.03}] $core_y0 [expr {$tie_x1 - 0.03}] $core_y1
+        set tie_stub_x [expr {($tie_x0 + $tie_x1) / 2}]
+        via via1 $tie_stub_x [expr {$core_y1 - 0.25}]
+        lappend stubs [list $tie_net $tie_stub_x [expr {$core_y1 - 0.4}]]
+
+        # strips: the top one straight up, the others by a riser on the left
+        if {$dummy} {
+            rect metal1 [expr {$core_x0 - 0.05}] $core_y0 $tie_x1 $core_y1
+        } else {
+            set index 0
+            foreach bar $bars net $strips {
+                lassign $bar sx0 sy0 sx1 sy1
+                set mid_y [expr {($sy0 + $sy1) / 2}]
+                if {$index == 0} {
+                    set mid_x [expr {($sx0 + $sx1) / 2}]
+                    rect metal1 [expr {$sx0 - 0.05}] $sy0 [expr {$sx1 + 0.05}] [expr {$sy1 + 0.25}]
+                    rect metal2 [expr {$mid_x - 0.1}] $sy0 [expr {$mid_x + 0.1}] $sy1
+                    lappend stubs [list $net $mid_x $mid_y]
+                } else {
+                    set riser_x [expr {$core_x0 - 0.4 - 0.5 * ($index - 1)}]
+                    rect metal1 [expr {$core_x0 - 0.3}] $sy0 [expr {$sx1 + 0.05}] $sy1
+                    rect metal2 [expr {$riser_x - 0.1}] [expr {$mid_y - 0.1}] $sx1 [expr {$mid_y + 0.1}]
+                    lappend stubs [list $net $riser_x [expr {$mid_y - 0.1}]]
+                }
+                incr index
+            }
+        }
+        set x [expr {$tie_x1 + 0.3 + $device_gap}]
+    }
+    set group_x1 [expr {$x - $device_gap}]
+    if {$model eq "pmos"} {
+        rect nwell [expr {$group_x0 - 0.1}] [expr {$group_y0 - 0.4}] [expr {$group_x1 + 0.1}] 0.1
+    }
+    set row_x [expr {$group_x1 + $group_gap}]
+}
+
 load csa -silent
 
 # ROW, LEFT TO RIGHT
 # Krummenacher tail
-place_group left [list \
+place_turned [list \
     [device XMKT4 MKT {VSS T3} {VBK}] \
     [device XMKT3 MKT {T3 T2} {VBK}] \
     [device XMKT2 MKT {T2 T1} {VBK}] \
     [device XMKT1 MKT {T1 TAIL} {VBK}]]
 
-# Krummenacher pair, shared TAIL: MK2 (OUT) on the left finger, MK1 (VREF_CSA) on the right
-place_group left [list \
+# Krummenacher pair, shared TAIL: IN on the top strip, MK1 (VREF_CSA) the upper finger
+place_turned [list \
     [device XDK1 MK {VSS VSS} {VSS} 1] \
-    [device XMK MK {KD TAIL IN} {OUT VREF_CSA}] \
+    [device XMK MK {IN TAIL KD} {VREF_CSA OUT}] \
     [device XDK2 MK {VSS VSS} {VSS} 1]]
 
 set min_span [place_group left [list [device XMIN MIN {VSS NI VSS} {IN}]]]
@@ -317,17 +429,17 @@ place_group left [list \
     [device XMKS MKS {KD KG} {RSTB}] \
     [device XMKSD MKSD {KG KG} {RST}]]
 
-# slow follower: mirror load sharing gate and source, input pair mirrored about FT
-place_group left [list \
+# slow follower, turned: mirror load sharing gate and source, input pair side by side
+place_turned [list \
     [device XDFP1 MFP {VDD VDD} {VDD} 1] \
     [device XMFP MFP {FA VDD KG} {FA}] \
     [device XDFP2 MFP {VDD VDD} {VDD} 1]]
-place_group left [list \
+place_turned [list \
     [device XDF1 MF1 {VSS VSS} {VSS} 1] \
     [device XMF1 MF1 {FA FT} {KD}] \
     [device XMF2 MF2 {FT KG} {KG}] \
     [device XDF2 MF2 {VSS VSS} {VSS} 1]]
-place_group left [list \
+place_turned [list \
     [device XMFT1 MFT {FT FT1} {VBK}] \
     [device XMFT2 MFT {FT1 FT2} {VBK}] \
     [device XMFT3 MFT {FT2 FT3} {VBK}] \
@@ -357,8 +469,9 @@ foreach {name top bottom} {XCBN VBN VSS  XCCN VCN VSS  XCCP VDD VCP  XCBP VDD VB
 }
 
 # CHANNEL TRACKS
-# VSS on track 0, IN on track 1, VSS again on track 2 along the IN stretch; the other nets
-# packed left edge first from track 3.
+# VSS on track 0, IN on track 1, VSS again on track 2 along the IN stretch. OUT, FOLD and NI
+# take the next tracks, so that their stubs are short; the other nets are packed first fit,
+# left edge first.
 proc net_xs {net} {
     global stubs planned
     set xs {}
@@ -387,7 +500,10 @@ foreach net [lsort -unique [lmap item [concat $stubs $planned] {lindex $item 0}]
                              [expr {max([lindex $xs end] + 0.25, [lindex $xs 0] + 0.55)}]]
 }
 set track_end {}
-foreach span [lsort -real -index 1 $spans] {
+set first {OUT FOLD NI}
+set ordered [concat [lsearch -all -inline -regexp $spans "^([join $first |]) "] \
+                    [lsearch -all -inline -not -regexp [lsort -real -index 1 $spans] "^([join $first |]) "]]
+foreach span $ordered {
     lassign $span net x0 x1
     set slot 0
     while {$slot < [llength $track_end] && [lindex $track_end $slot] + 0.4 > $x0} { incr slot }
@@ -491,10 +607,18 @@ for {set i 0} {$i < 4} {incr i} {
 }
 set h $cf_half
 set t 0.82
-# OUT on the centre bottom plates; IN on their top plates and on both plates of the two below
-rect metal5 [expr {[cf_x 1] - $h}] [expr {[cf_y 1] - $h}] [expr {[cf_x 2] + $h}] [expr {[cf_y 2] + $h}]
+# IN on the centre top plates and on both plates of the two units below them, OUT on the centre
+# bottom plates. Both are joined by narrow links that do not cross, so that IN's TopMetal1 lies
+# over OUT's Metal5 only at the plates' rims (a full TopMetal1 sheet gave 1.9 fF more Cf).
+foreach i {1 2} {
+    rect metal6 [expr {[cf_x $i] - $t}] [expr {[cf_y 0] - $t}] [expr {[cf_x $i] + $t}] [expr {[cf_y 2] + $t}]
+}
+rect metal6 [expr {[cf_x 1] - $t}] [expr {[cf_y 0] - $t}] [expr {[cf_x 2] + $t}] [expr {[cf_y 0] + $t}]
 rect metal5 [expr {[cf_x 1] - $h}] [expr {[cf_y 0] - $h}] [expr {[cf_x 2] + $h}] [expr {[cf_y 0] + $h}]
-rect metal6 [expr {[cf_x 1] - $t}] [expr {[cf_y 0] - $t}] [expr {[cf_x 2] + $t}] [expr {[cf_y 2] + $t}]
+foreach j {1 2} {
+    rect metal5 [expr {[cf_x 1] + $h - 0.05}] [expr {[cf_y $j] - 0.3}] [expr {[cf_x 2] - $h + 0.05}] [expr {[cf_y $j] + 0.3}]
+    via via4 $cf_centre [cf_y $j]
+}
 # VSS dummies: left column, top row and right column, both plates
 foreach layer {metal5 metal6} half [list $h $t] {
     rect $layer [expr {[cf_x 0] - $half}] [expr {[cf_y 0] - $half}] [expr {[cf_x 0] + $half}] [expr {[cf_y 3] + $half}]
@@ -507,7 +631,7 @@ foreach {net x} [list IN [cf_x 1] VSS [cf_x 0]] {
 }
 # OUT leaves the centre on Metal4, under the right column of dummies
 set out_y [expr {([cf_y 1] + [cf_y 2]) / 2}]
-via via4 $cf_centre $out_y
+rect metal4 [expr {$cf_centre - 0.15}] [expr {[cf_y 1] - 0.15}] [expr {$cf_centre + 0.15}] [expr {[cf_y 2] + 0.15}]
 rect metal4 [expr {$cf_centre - 0.15}] [expr {$out_y - 0.15}] [expr {$out_x + 0.15}] [expr {$out_y + 0.15}]
 drop OUT $out_x [expr {$out_y + 0.15}]
 
