@@ -8,11 +8,14 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := csa shaper comparator trimdac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp $(LAYOUTS)
 # every sign-off configuration, without the locked limits they include
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist demo test check signoff crossed clean
+.PHONY: all netlist layout pictures demo test check signoff crossed clean
 all: $(BUILT)
 
 netlist: $(NETLISTS)
@@ -24,6 +27,22 @@ build/netlist/%.spice: xschem/%.sch
 	@rm -f $@
 	-HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@grep -q '^\.end$$' $@ || { echo "xschem wrote no whole netlist for $<"; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 even when the script stops on an error, and the script writes the GDS last,
+# so the GDS itself is the test
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
+
+# layout pictures for the documents, committed
+pictures: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@ 1400
 
 # run-time copy of the kit's standard-cell netlist for the channel's buffers
 build/kit/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

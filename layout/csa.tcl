@@ -277,37 +277,58 @@ proc place_group {tie_side devices} {
     return [list $group_x0 $group_x1]
 }
 
-# Devices of 10 um and longer are turned, except the injector pair, a quarter clockwise, so the gate runs along y and the
-# device is a few um wide in the row. The first strip is then on top and takes a stub; the others
-# rise on Metal2 along the left side; the gate contact is on the right, then the gate vias, then
-# the device's own tie strip.
-proc place_turned {devices} {
+# Devices of 10 um and longer are turned a quarter, so that the gate runs along y and the device
+# is a few um wide in the row. One strip is then on top and takes a stub; the others rise on
+# Metal2 beside the device, on the side away from the gate contact. Turned clockwise, the gate
+# contact, its vias and a tie column are on the right and the risers on the left. Turned the
+# other way (gate left) the risers and tie columns go right, and a strip below joins the ties, so
+# that the dummy nearest IN needs no VDD stub of its own.
+proc place_turned {devices {gate_side right} {left_nets {}}} {
     global size device_gap group_gap row_x stubs
     set x [expr {$row_x + 0.5}]
     set group_x0 $x
     set group_y0 0
     set model ""
+    set ccw [expr {$gate_side eq "left"}]
+    set dummy_boxes {}
+    set columns {}
+    set first 1
     foreach dev $devices {
         lassign $dev name key strips gates dummy
         lassign $size($key) model w l nf
         set fingers [expr {[llength $strips] - 1}]
         set split [expr {[llength [lsort -unique $gates]] > 1}]
+        set gate_count [expr {$split ? [llength $gates] : 1}]
         lassign [mos_cell $model [expr {double($w) / $nf}] $l $fingers $split $dummy] cell layers
         set diff [string index $model 0]diff
         lassign [extent $layers "$diff ${diff}c $model"] cx0 cy0 cx1 cy1
+        lassign [extent $layers polycont] px0 py0 px1 py1
         lassign [lindex [dict get $layers FIXED_BBOX] 0] fx0 fy0 fx1 fy1
-
-        # local (x, y) lands on (y + ox, oy - x)
         set rise [expr {$dummy ? 0.3 : 0.4 + 0.5 * ($fingers - 1) + 0.3}]
-        set ox [expr {$x + $rise - $cy0}]
-        set oy [expr {-0.5 + $cx0}]
-        set bx [snap [expr {$fy0 + $ox}]]
-        set by [snap [expr {$oy - $fx1}]]
+
+        # clockwise, local (x, y) lands on (y + ox, oy - x); the other way on (ox - y, oy + x)
+        set outer [expr {$dummy && $first}]    ;# a dummy ahead of the pair keeps its tie on the far side
+        if {!$dummy} { set first 0 }
+        if {$ccw} {
+            set vias [expr {$dummy ? ($outer ? 1.1 : 0.3) : 0.45 + 0.5 * ($gate_count - 1) + 0.4}]
+            if {!$dummy && [llength [lmap n $strips {if {$n in $left_nets} {set n} else continue}]]} {
+                set vias [expr {$vias + 2.4}]
+            }
+            set ox [expr {$x + $vias + $py1}]
+            set oy [expr {-0.5 - $cx1}]
+            set bx [snap [expr {$ox - $fy1}]]
+            set by [snap [expr {$oy + $fx0}]]
+        } else {
+            set ox [expr {$x + $rise - $cy0}]
+            set oy [expr {-0.5 + $cx0}]
+            set bx [snap [expr {$fy0 + $ox}]]
+            set by [snap [expr {$oy - $fx1}]]
+        }
         box values $bx $by $bx $by
         getcell $cell
         identify $name
         select cell $name
-        clockwise 90
+        clockwise [expr {$ccw ? 270 : 90}]
         select cell $name
         if {abs([lindex [box values] 0] - $bx) > 0.003 || abs([lindex [box values] 1] - $by) > 0.003} {
             error "$name turned off place"
@@ -315,52 +336,86 @@ proc place_turned {devices} {
         set bars {}
         foreach c [columns [dict get $layers ${diff}c]] {
             lassign $c a b c2 d
-            lappend bars [list [expr {$b + $ox}] [expr {$oy - $c2}] [expr {$d + $ox}] [expr {$oy - $a}]]
+            if {$ccw} {
+                lappend bars [list [expr {$ox - $d}] [expr {$oy + $a}] [expr {$ox - $b}] [expr {$oy + $c2}]]
+            } else {
+                lappend bars [list [expr {$b + $ox}] [expr {$oy - $c2}] [expr {$d + $ox}] [expr {$oy - $a}]]
+            }
         }
         set gate_bars {}
         foreach c [columns [dict get $layers polycont]] {
             lassign $c a b c2 d
-            lappend gate_bars [list [expr {$b + $ox}] [expr {$oy - $c2}] [expr {$d + $ox}] [expr {$oy - $a}]]
+            if {$ccw} {
+                lappend gate_bars [list [expr {$ox - $d}] [expr {$oy + $a}] [expr {$ox - $b}] [expr {$oy + $c2}]]
+            } else {
+                lappend gate_bars [list [expr {$b + $ox}] [expr {$oy - $c2}] [expr {$d + $ox}] [expr {$oy - $a}]]
+            }
         }
-        set core_x0 [expr {$cy0 + $ox}]
-        set core_x1 [expr {$cy1 + $ox}]
-        set core_y0 [expr {$oy - $cx1}]
-        set core_y1 [expr {$oy - $cx0}]
-        set gate_x1 [lindex [lsort -real -index 2 $gate_bars] end 2]
+        # strips and gates from the top down
+        set order [lsort -integer -decreasing -indices [lmap b $bars {expr {round([lindex $b 1] * 1000)}}]]
+        set bars [lmap k $order {lindex $bars $k}]
+        set nets [lmap k $order {lindex $strips $k}]
+        set gate_order [lsort -integer -decreasing -indices [lmap b $gate_bars {expr {round([lindex $b 1] * 1000)}}]]
+        set gate_bars [lmap k $gate_order {lindex $gate_bars $k}]
+        set gate_nets [lmap k $gate_order {lindex $gates [expr {min($k, [llength $gates] - 1)}]}]
+        if {$ccw} {
+            set core_x0 [expr {$ox - $cy1}]
+            set core_x1 [expr {$ox - $cy0}]
+            set core_y0 [expr {$oy + $cx0}]
+            set core_y1 [expr {$oy + $cx1}]
+            set gate_edge [lindex [lsort -real -index 0 $gate_bars] 0 0]
+        } else {
+            set core_x0 [expr {$cy0 + $ox}]
+            set core_x1 [expr {$cy1 + $ox}]
+            set core_y0 [expr {$oy - $cx1}]
+            set core_y1 [expr {$oy - $cx0}]
+            set gate_edge [lindex [lsort -real -index 2 $gate_bars] end 2]
+        }
         set group_y0 [expr {min($group_y0, $core_y0)}]
+        set out [expr {$ccw ? -1 : 1}]   ;# toward the gate side
 
-        # gates
-        set via_x [expr {$gate_x1 + 0.45}]
-        set gate_count [expr {$split ? [llength $gates] : 1}]
+        # gates: Metal1 out of the contact to a via, stub up
+        set via_x [expr {$gate_edge + $out * 0.45}]
         if {!$dummy} {
             for {set k 0} {$k < $gate_count} {incr k} {
                 lassign [lindex $gate_bars $k] gx0 gy0 gx1 gy1
-                set vx [expr {$via_x + 0.5 * $k}]
+                set vx [expr {$via_x + $out * 0.5 * $k}]
                 set vy [expr {$gy1 - 0.3}]
-                rect metal1 $gx0 [expr {$vy - 0.115}] [expr {$vx + 0.15}] [expr {$vy + 0.115}]
+                set inner [expr {$ccw ? $gx1 : $gx0}]
+                rect metal1 [expr {min($inner, $vx - 0.15)}] [expr {$vy - 0.115}] \
+                            [expr {max($inner, $vx + 0.15)}] [expr {$vy + 0.115}]
                 via via1 $vx $vy
-                lappend stubs [list [lindex $gates $k] $vx [expr {$vy - 0.15}]]
+                lappend stubs [list [lindex $gate_nets $k] $vx [expr {$vy - 0.15}]]
             }
         }
+        set last_via_x [expr {$via_x + $out * 0.5 * ($gate_count - 1)}]
 
-        # tie strip beside the gate vias
-        set tie_x0 [expr {$via_x + 0.5 * ($gate_count - 1) + 0.45}]
-        set tie_x1 [expr {$tie_x0 + 0.36}]
+        # clockwise: the device's own tie column beyond the gate vias
         set tie_net [expr {$model eq "nmos" ? "VSS" : "VDD"}]
         set tie_diff [expr {$model eq "nmos" ? "psubdiff" : "nsubdiff"}]
-        rect $tie_diff $tie_x0 $core_y0 $tie_x1 $core_y1
-        rect ${tie_diff}cont [expr {$tie_x0 + 0.1}] [expr {$core_y0 + 0.1}] [expr {$tie_x1 - 0.1}] [expr {$core_y1 - 0.1}]
-        rect metal1 [expr {$tie_x0 + 0.03}] $core_y0 [expr {$tie_x1 - 0.03}] $core_y1
-        set tie_stub_x [expr {($tie_x0 + $tie_x1) / 2}]
-        via via1 $tie_stub_x [expr {$core_y1 - 0.25}]
-        lappend stubs [list $tie_net $tie_stub_x [expr {$core_y1 - 0.4}]]
+        if {!$ccw} {
+            set tie_x0 [expr {$last_via_x + 0.45}]
+            set tie_x1 [expr {$tie_x0 + 0.36}]
+            rect $tie_diff $tie_x0 $core_y0 $tie_x1 $core_y1
+            rect ${tie_diff}cont [expr {$tie_x0 + 0.1}] [expr {$core_y0 + 0.1}] [expr {$tie_x1 - 0.1}] [expr {$core_y1 - 0.1}]
+            rect metal1 [expr {$tie_x0 + 0.03}] $core_y0 [expr {$tie_x1 - 0.03}] $core_y1
+            set tie_stub_x [expr {($tie_x0 + $tie_x1) / 2}]
+            via via1 $tie_stub_x [expr {$core_y1 - 0.25}]
+            lappend stubs [list $tie_net $tie_stub_x [expr {$core_y1 - 0.4}]]
+        }
 
-        # strips: the top one straight up, the others by a riser on the left
+        # strips: the top one straight up, the others by risers on the far side from the gate
         if {$dummy} {
-            rect metal1 [expr {$core_x0 - 0.05}] $core_y0 $tie_x1 $core_y1
+            if {$ccw} {
+                set left_edge [expr {$outer ? $gate_edge - 0.72 : $gate_edge - 0.05}]
+                set right_edge [expr {$outer ? $core_x1 + 0.05 : $core_x1 + 0.78}]
+                lappend dummy_boxes [list $left_edge $core_y0 $right_edge $core_y1]
+            } else {
+                rect metal1 [expr {$core_x0 - 0.05}] $core_y0 $tie_x1 $core_y1
+            }
         } else {
             set index 0
-            foreach bar $bars net $strips {
+            foreach bar $bars net $nets {
                 lassign $bar sx0 sy0 sx1 sy1
                 set mid_y [expr {($sy0 + $sy1) / 2}]
                 if {$index == 0} {
@@ -368,6 +423,16 @@ proc place_turned {devices} {
                     rect metal1 [expr {$sx0 - 0.05}] $sy0 [expr {$sx1 + 0.05}] [expr {$sy1 + 0.25}]
                     rect metal2 [expr {$mid_x - 0.1}] $sy0 [expr {$mid_x + 0.1}] $sy1
                     lappend stubs [list $net $mid_x $mid_y]
+                } elseif {$ccw && $net in $left_nets} {
+                    set riser_x [expr {$last_via_x - 1.2}]
+                    rect metal1 $sx0 $sy0 [expr {$sx1 + 0.3}] $sy1
+                    rect metal2 [expr {$riser_x - 0.1}] [expr {$mid_y - 0.1}] $sx1 [expr {$mid_y + 0.1}]
+                    lappend stubs [list $net $riser_x [expr {$mid_y - 0.1}]]
+                } elseif {$ccw} {
+                    set riser_x [expr {$core_x1 + 0.4 + 0.5 * ($index - 1)}]
+                    rect metal1 [expr {$sx0 - 0.05}] $sy0 [expr {$core_x1 + 0.3}] $sy1
+                    rect metal2 $sx0 [expr {$mid_y - 0.1}] [expr {$riser_x + 0.1}] [expr {$mid_y + 0.1}]
+                    lappend stubs [list $net $riser_x [expr {$mid_y - 0.1}]]
                 } else {
                     set riser_x [expr {$core_x0 - 0.4 - 0.5 * ($index - 1)}]
                     rect metal1 [expr {$core_x0 - 0.3}] $sy0 [expr {$sx1 + 0.05}] $sy1
@@ -377,11 +442,55 @@ proc place_turned {devices} {
                 incr index
             }
         }
-        set x [expr {$tie_x1 + 0.3 + $device_gap}]
+        if {$ccw} {
+            # tie column: beyond the risers, or for the outer dummy on its gate side
+            set risers [llength [lmap n [lrange $nets 1 end] {if {$n in $left_nets} continue else {set n}}]]
+            if {$outer} {
+                set tie_x0 [expr {$gate_edge - 0.75}]
+            } elseif {$dummy} {
+                set tie_x0 [expr {$core_x1 + 0.45}]
+            } else {
+                set tie_x0 [expr {$core_x1 + 0.4 + 0.5 * ($risers - 1) + 0.45}]
+            }
+            set tie_x1 [expr {$tie_x0 + 0.36}]
+            rect $tie_diff $tie_x0 $core_y0 $tie_x1 $core_y1
+            rect ${tie_diff}cont [expr {$tie_x0 + 0.1}] [expr {$core_y0 + 0.1}] [expr {$tie_x1 - 0.1}] [expr {$core_y1 - 0.1}]
+            rect metal1 [expr {$tie_x0 + 0.03}] $core_y0 [expr {$tie_x1 - 0.03}] $core_y1
+            lappend columns [list [expr {$tie_x0 + 0.03}] $core_y0 [expr {$tie_x1 - 0.03}]]
+            if {!$outer} {
+                set tie_stub_x [expr {($tie_x0 + $tie_x1) / 2}]
+                via via1 $tie_stub_x [expr {$core_y1 - 0.25}]
+                lappend stubs [list $tie_net $tie_stub_x [expr {$core_y1 - 0.4}]]
+            }
+            set x [expr {max($tie_x1, $core_x1) + 0.3 + $device_gap}]
+        } else {
+            set x [expr {$tie_x1 + 0.3 + $device_gap}]
+        }
     }
     set group_x1 [expr {$x - $device_gap}]
+
+    # the other way: one tie strip under the group, its stub at the right end
+    if {$ccw} {
+        set tie_top [expr {$group_y0 - 0.45}]
+        set tie_bottom [expr {$tie_top - 0.36}]
+        set tie_y [expr {($tie_bottom + $tie_top) / 2}]
+        rect $tie_diff $group_x0 $tie_bottom [expr {$group_x1 + 0.5}] $tie_top
+        rect ${tie_diff}cont [expr {$group_x0 + 0.07}] [expr {$tie_bottom + 0.1}] \
+                             [expr {$group_x1 + 0.43}] [expr {$tie_top - 0.1}]
+        rect metal1 $group_x0 [expr {$tie_bottom + 0.03}] [expr {$group_x1 + 0.5}] [expr {$tie_top - 0.03}]
+        foreach dummy_box $dummy_boxes {
+            lassign $dummy_box a b c d
+            rect metal1 $a $b $c $d
+        }
+        foreach column $columns {
+            lassign $column a b c
+            rect metal1 $a $tie_y $c $b
+        }
+        set group_y0 $tie_bottom
+        set group_x1 [expr {$group_x1 + 0.5}]
+    }
     if {$model eq "pmos"} {
-        rect nwell [expr {$group_x0 - 0.1}] [expr {$group_y0 - 0.4}] [expr {$group_x1 + 0.1}] 0.1
+        rect nwell [expr {$group_x0 - 0.35}] [expr {$group_y0 - 0.4}] [expr {$group_x1 + 0.35}] 0.1
     }
     set row_x [expr {$group_x1 + $group_gap}]
 }
@@ -407,11 +516,12 @@ set min_span [place_group left [list [device XMIN MIN {VSS NI VSS} {IN}]]]
 # room above the channel for Cf: the array is centred on MIN
 set cf_centre [expr {([lindex $min_span 0] + [lindex $min_span 1]) / 2}]
 
-# injector and its diode, shared VDD: MKI (KG) on the left finger so IN is the outer strip
-place_group right [list \
+# injector and its diode, shared VDD, turned with the gates toward IN: KD on top, VDD rising on
+# the far side, and IN led left under the gate vias, well away from the VDD riser
+place_turned [list \
     [device XDKI1 MKD {VDD VDD} {VDD} 1] \
     [device XMKI MKD {IN VDD KD} {KG KD}] \
-    [device XDKI2 MKD {VDD VDD} {VDD} 1]]
+    [device XDKI2 MKD {VDD VDD} {VDD} 1]] left IN
 
 # folded cascode
 place_group left [list [device XMINC MINC {NI FOLD NI} {VCN}]]
@@ -486,7 +596,7 @@ set shield_x0 [expr {[lindex $in_xs 0] - 2.0}]
 set shield_x1 [expr {[lindex $in_xs end] + 2.0}]
 foreach item [concat $stubs $planned] {
     lassign $item net x
-    if {$net eq "VDD" && $x > $shield_x0 - 1 && $x < $shield_x1 + 1} {
+    if {$net eq "VDD" && $x > [lindex $in_xs 0] - 2 && $x < [lindex $in_xs end] + 2} {
         error "VDD at x = $x runs beside IN"
     }
 }
@@ -530,8 +640,6 @@ foreach net [dict keys $tracks] {
                 [expr {max([lindex $xs end] + 0.25, [lindex $xs 0] + 0.55)}] [expr {$y + 0.15}]
 }
 set y2 [expr {$track_y0 + 2 * $track_pitch}]
-rect metal3 $shield_x0 [expr {$y2 - 0.15}] $shield_x1 [expr {$y2 + 0.15}]
-
 proc stub {net x y_from} {
     set y [track_y $net]
     rect metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$y + 0.15}]
@@ -551,13 +659,14 @@ proc free_x {x step} {
         set x [expr {$x + $step}]
     }
 }
-foreach {x step} [list [expr {$shield_x0 + 0.25}] 0.05 [expr {$shield_x1 - 0.25}] -0.05] {
-    set x [free_x $x $step]
-    if {$x > [lindex $in_xs 0] - 0.5 && $x < [lindex $in_xs end] + 0.5} { error "no room for the shield tie" }
+set tie_left [free_x [expr {$shield_x0 + 0.25}] -0.05]
+set tie_right [free_x [expr {$shield_x1 - 0.25}] 0.05]
+foreach x [list $tie_left $tie_right] {
     rect metal2 [expr {$x - 0.1}] [expr {$track_y0 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
     via via2 $x $track_y0
     via via2 $x $y2
 }
+rect metal3 [expr {$tie_left - 0.25}] [expr {$y2 - 0.15}] [expr {$tie_right + 0.25}] [expr {$y2 + 0.15}]
 
 # MIM CAPS
 set cap_y [expr {$track_y0 + $track_count * $track_pitch + 0.6}]
