@@ -523,3 +523,60 @@ A goal on a figure that no row reads
    the sign-off runs only the benches that rows read, and no locked row reads the operating
    bench. Fix: the goal is gone; the operating bench stays for `signoff sim` while designing, and
    every bench still refuses an operating point that fell back to a transient one. Run: C5.
+
+Layout
+------
+
+The csa core is drawn by ``layout/csa.tcl`` from the kit's Magic generators. Runs named "csa
+run" are ``signoff run signoff/csa.toml``; extraction figures come from
+``signoff extract signoff/csa.toml csa`` (``build/extracted/csa.spice``).
+
+Gate contact too close on narrow devices
+   Seen: DRC of the generated devices found M1.b, 0.135 um between the gate contact's Metal1 and
+   the drain contact's on the 0.15 and 0.2 um wide devices, and V1.c at our gate vias.
+   Cause: the generator's gate_to_polycont of 0.22 um leaves too little room beside the widened
+   contact of a narrow device. Fix: gate_to_polycont of 0.34 um on every device, and a 0.23 um
+   gate bar around each via. Run: ``signoff run signoff/csa.toml --only drc``.
+
+Finger width cut to a whole number
+   Seen: LVS found MPS at W = 40 um and MNC at 2 um against 46 and 3 um. Cause: the finger width
+   was W divided by the finger count in Tcl's integer arithmetic. Fix: the division is done in
+   floating point. Run: extraction.
+
+TopMetal1 between two MIMs
+   Seen: MIM.e (TopMetal1 0.07 um from a MIM) where IN's top-plate strip left the Cf array.
+   Cause: the 1.64 um strip ran down the 1.77 um gap between two units. Fix: the strip leaves from
+   under a unit's own top plate. Run: drc, as above.
+
+One long row and long parallel tracks
+   Seen: the first complete layout was one row 836 um long. Extraction gave OUT 51 fF, of which
+   19 fF went to KD and 19 fF to VBK on the neighbouring tracks, KD 75 fF and VBK 245 fF.
+   Cause: the follower and tail devices of 10 to 40 um length lay flat in the row, and tracks
+   0.3 um apart ran side by side for about 100 um. Fix: devices of 10 um and longer are turned,
+   the track pitch is 1.0 um, OUT, FOLD and NI take the lowest free tracks, and sources on a tie
+   net reach the tie on Metal1. The row is now 190 um and OUT carries 21.6 fF (9.5 fF of it to
+   VSS). Run: extraction.
+
+Injector pair beside IN
+   Seen: with MKI and MKD turned, the script's own check stopped on a VDD riser 0.65 um from the
+   IN stub; once IN was led away, LU.a flagged the tops of the pair and its dummies, 21 um from
+   the tie strip below the group. Cause: a turned device's other strips rise next to it, and the
+   shared VDD strip is the middle one; the two fingers stack to 21 um. Fix: IN leaves on the gate
+   side, 1.2 um beyond the gate vias, VDD and KD rise on the far side, and every turned device
+   has its own tie column; a strip below joins them, so that the dummy nearest IN has no VDD
+   stub. Run: drc and extraction.
+
+Feedback capacitance from the plate rims
+   Seen: extraction adds 1.7 fF between IN and OUT, about 8 % of Cf, whether the four top plates
+   are joined by a TopMetal1 sheet (1.9 fF) or by narrow links (1.7 fF). Cause: Magic counts the
+   fringe from each top plate's edge down to the 0.6 um rim of its bottom plate. The kit's
+   cap_cmim model carries only the area term and a perimeter term of 0.04 fF/um, and leaves the
+   plate parasitics to extraction. Fix: none in the layout; the extracted rows include it.
+   Run: extraction.
+
+Input node and ENC after extraction
+   Seen: ENC at tt rose from 189 e- on the schematic to 200 e- with the drawn csa, its csa share
+   from 151 to 158 e-. Cause: IN carries 12.2 fF of wiring against the 10 fF estimate (7.7 fF to
+   the VSS shield tracks, 1.7 fF to OUT, 1.8 fF to VDD and KG near MKI), NI 9.2 fF against 2 fF and
+   FOLD 14.7 fF against 3 fF. Fix: open; the row was already pending. Run: noise, tt, on the
+   extracted csa (commit cbcc02b).

@@ -1,25 +1,3 @@
-# csa core layout: kit device generators, hand-placed wires, written to build/layout/csa.gds
-#
-# Floorplan. One row of MOS devices, gates up, with their substrate or NWell ties in a strip
-# below. Above the row runs a channel of horizontal Metal3 tracks, one net a track, reached by
-# Metal2 stubs from the devices. Above the channel sit the MIM caps (Metal5 and TopMetal1),
-# which drop to their tracks on Metal4.
-#
-# IN. The lowest tracks are VSS, IN, VSS, so the IN track has a grounded track on each side.
-# Every IN terminal (MK1, MIN, MKI, Cf) sits in one short stretch of the row, and every device
-# with a VDD terminal lies to its right, so no VDD stub, track or drop runs over or beside IN.
-# MKI's own source is the only VDD next to IN.
-#
-# Matching. MK1 and MK2 (0.2/10, one finger each) are drawn as one two-finger device with
-# split gates, so they share the TAIL diffusion and face the same way, with a dummy of the
-# same size at each end. MKI and MKD share their VDD source the same way. MFP1 and MFP2 share
-# gate and source. MF1 and MF2 differ in L (40 and 39.2 um), so they cannot share a finger:
-# they are placed mirrored about their common FT strip with dummies at the ends. No single-finger
-# pair can be interdigitated. Cf is a 4 x 4 array of equal units: the four active ones in the
-# centre, ringed by dummies. The two dummies below the centre have both plates on IN and carry
-# the top plate out of the ring; the other ten have both plates on VSS. Both kinds are shorted,
-# so LVS drops them.
-
 # DEVICE SIZES (xschem/csa.sch): model, total W, L, fingers
 set size(MIN)   {nmos 6    0.13 2}
 set size(MINC)  {nmos 10   0.5  2}
@@ -498,6 +476,12 @@ proc place_turned {devices {gate_side right} {left_nets {}}} {
 load csa -silent
 
 # ROW, LEFT TO RIGHT
+# One row of devices with their gate contacts up, under a channel of Metal3 tracks. Every IN
+# terminal (MK1, MIN, MKI and Cf above) sits in one short stretch, and every device with a VDD
+# terminal lies to its right, so that no VDD stub or track runs over or beside IN. MKI's own
+# source and the VDD dummy beside it are the nearest VDD, about 1.5 um from the IN riser.
+# None of the pairs below is interdigitated: each device has one finger (or two of different
+# nets), so matching comes from shared diffusion, one orientation and end dummies.
 # Krummenacher tail
 place_turned [list \
     [device XMKT4 MKT {VSS T3} {VBK}] \
@@ -505,7 +489,9 @@ place_turned [list \
     [device XMKT2 MKT {T2 T1} {VBK}] \
     [device XMKT1 MKT {T1 TAIL} {VBK}]]
 
-# Krummenacher pair, shared TAIL: IN on the top strip, MK1 (VREF_CSA) the upper finger
+# Krummenacher pair: MK1 and MK2 are one two-finger device with split gates, sharing the TAIL
+# strip and facing the same way, with a dummy of their size at each end; IN is the top strip
+# and MK1 (VREF_CSA) the upper finger
 place_turned [list \
     [device XDK1 MK {VSS VSS} {VSS} 1] \
     [device XMK MK {IN TAIL KD} {VREF_CSA OUT}] \
@@ -539,7 +525,9 @@ place_group left [list \
     [device XMKS MKS {KD KG} {RSTB}] \
     [device XMKSD MKSD {KG KG} {RST}]]
 
-# slow follower, turned: mirror load sharing gate and source, input pair side by side
+# slow follower: the PMOS load pair shares gate and source as one two-finger device. MF1 and
+# MF2 differ in L (40 and 39.2 um), so they cannot be fingers of one device; they stand side by
+# side, turned the same way, with a dummy of each L at the ends.
 place_turned [list \
     [device XDFP1 MFP {VDD VDD} {VDD} 1] \
     [device XMFP MFP {FA VDD KG} {FA}] \
@@ -704,7 +692,9 @@ proc place_cap {name side x y} {
     identify $name
 }
 
-# Cf: 4 x 4 units, active in the centre
+# Cf: a 4 x 4 array of equal units, the four active ones in the centre and a ring of dummies.
+# The two dummies below the centre have both plates on IN and carry the top plate out of the
+# ring; the other ten have both plates on VSS. Shorted either way, LVS drops them.
 proc cf_x {i} { global cf_x0 cf_pitch; return [expr {$cf_x0 + $i * $cf_pitch}] }
 proc cf_y {j} { global plate_y cf_pitch cf_half; return [expr {$plate_y + $cf_half + $j * $cf_pitch}] }
 set active {1,1 XCF1 2,1 XCF2 1,2 XCF3 2,2 XCF4}
