@@ -46,28 +46,32 @@ The figures below are schematic figures from run C3: `signoff run signoff/goukev
 `signoff run signoff/goukev.toml --only faults`, whose clean run is the whole specification, on
 2026-12-20, configuration `goukev`, with the bench and corner named in each row; the channel row
 comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
-this table. No core is drawn yet, so the extracted column is empty. The verdict of the sign-off is
+this table. The extracted column gives the rows that the drawn csa moves, simulated with the csa
+on its extracted netlist and the other blocks on their schematics by
+`signoff sim signoff/goukev.toml BENCH --corner tt` on commit cbcc02b; csa_pm there comes from
+`signoff run signoff/csa.toml` on the same commit, at three corners. "not run" marks rows that
+were not simulated on the extraction. The verdict of the sign-off is
 SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
 not signed off. The design notes name the dev runs behind every cause.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Extracted | Status |
 |---|---|---|---|---|---|---|
-| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not drawn | pending |
-| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not drawn | met |
-| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | not drawn | met |
-| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | not drawn | pending |
-| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not drawn | pending (1 sample stops) |
-| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not drawn | pending (7 out of range, 2 stop) |
-| thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not drawn | stretch |
-| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not drawn | met |
-| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | not drawn | met |
-| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | not drawn | pending |
-| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not drawn | met |
-| csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | not drawn | met |
+| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
+| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not run | met |
+| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.13 % at tt | met |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200 e- at tt | pending |
+| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
+| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
+| thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not run | stretch |
+| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not run | met |
+| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | 0.22 % at tt | met |
+| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | 2.83 % at tt | pending |
+| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not run | met |
+| csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | 78.6 / 81.0 / 77.5 | met |
 | csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
-| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | not drawn | met |
+| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | not run | met |
 | shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | | step within 3.5 deg |
-| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | not drawn | met |
+| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | not run | met |
 | model, logic and flow rows | | | | | | not built, pending |
 
 The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
@@ -86,11 +90,30 @@ after 1,452 s of sign-off and 24 minutes in all on 8 cores.
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
 (`crossed/crossed.toml`); its results are in the design notes.
 
+## Layout
+
+The csa core is drawn by `layout/csa.tcl`, a Magic script that places the kit's own device
+generators and paints its wires: one row of devices under a channel of Metal3 tracks, with the
+MIM caps above. Devices of 10 um and longer are turned so that the row stays 190 um long. IN
+runs on a track between two VSS tracks, and no VDD wire crosses or runs beside it. Cf is a
+4 x 4 array of units, the four active ones in the centre, ringed by shorted dummies. The layout is
+clean in the kit's KLayout DRC deck and matches the schematic in LVS (run on commit cbcc02b).
+Extraction adds 1.7 fF between IN and OUT, about 8 % of Cf, from the top plates' fringe to the
+bottom plates' rims (design notes).
+
+![csa layout](doc/csa_layout.png)
+
+`signoff run signoff/csa.toml` ends SIGNOFF FAIL on one item only: its row, csa_pm, is met at
+every corner, but its bench simulates the other four blocks on their schematics, and `signoff`
+holds such a row open until every block in its bench is drawn.
+
 ## Setting up and running
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice with
-d_cosim and Icarus Verilog, xschem, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off tool. Two commands serve a fresh machine:
+d_cosim and Icarus Verilog, xschem, Magic, KLayout's Python module, Python 3 with NumPy and
+pytest, and `signoff`, the project's sign-off tool. `make` builds the netlists and the GDS of every
+drawn core (`make layout`); `make pictures` draws their PNGs in `doc/`. Two commands serve a fresh
+machine:
 
 - `make demo` is the main job: it builds the netlists and the co-simulated logic, then runs the
   whole channel at the typical corner (power-on reset, trim by the logic, a noisy pulse train) and
@@ -115,4 +138,5 @@ prints. While designing, one bench runs at one corner with
 | `tests/` | tests of the measurements; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossed/` | the configuration of the crossed corners, outside CI |
-| `doc/` | design review table and design notes |
+| `layout/` | Magic scripts of the drawn cores and the script that draws their pictures |
+| `doc/` | design review table, design notes and layout pictures |
