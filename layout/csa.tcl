@@ -479,9 +479,11 @@ load csa -silent
 # One row of devices with their gate contacts up, under a channel of Metal3 tracks. Every IN
 # terminal (MK1, MIN, MKI and Cf above) sits in one short stretch, and every device with a VDD
 # terminal lies to its right, so that no VDD stub or track runs over or beside IN. MKI's own
-# source and the VDD dummy beside it are the nearest VDD, about 1.5 um from the IN riser.
+# source and the VDD dummy beside it are the nearest VDD, about 1.5 um from the IN riser, which
+# runs over MKI's NWell (1.1 fF to VDD in extraction).
 # None of the pairs below is interdigitated: each device has one finger (or two of different
 # nets), so matching comes from shared diffusion, one orientation and end dummies.
+
 # Krummenacher tail
 place_turned [list \
     [device XMKT4 MKT {VSS T3} {VBK}] \
@@ -546,7 +548,6 @@ place_turned [list \
     [device XMFT6 MFT {FT5 FT6} {VBK}] \
     [device XMFT7 MFT {FT6 FT7} {VBK}] \
     [device XMFT8 MFT {FT7 VSS} {VBK}]]
-set row_end $row_x
 
 # MIM CAP PLAN
 # The caps sit above the channel and drop to it on Metal4. Their x places are fixed here so
