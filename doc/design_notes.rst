@@ -571,8 +571,11 @@ Feedback capacitance from the plate rims
    are joined by a TopMetal1 sheet (1.9 fF) or by narrow links (1.7 fF). Cause: Magic counts the
    fringe from each top plate's edge down to the 0.6 um rim of its bottom plate. The kit's
    cap_cmim model carries only the area term and a perimeter term of 0.04 fF/um, and leaves the
-   plate parasitics to extraction. Fix: none in the layout; the extracted rows include it.
-   Run: extraction.
+   plate parasitics to extraction. The channel's gain falls with it: the linearity bench's full
+   scale at tt is 371 mV on the extracted csa against 408 mV on the schematic (9 % less); benches
+   that set their thresholds from this corner's peaks follow it. Fix: none in the layout; the
+   extracted rows include it. Run: extraction; linearity, tt, with and without ``--schematic``
+   (commit cbcc02b).
 
 Input node and ENC after extraction
    Seen: ENC at tt rose from 189 e- on the schematic to 200 e- with the drawn csa, its csa share
