@@ -93,18 +93,17 @@ Sweeps outside CI: `make crossed` runs each block's shortest bench once at the c
 ## Layout
 
 The csa core is drawn by `layout/csa.tcl`, a Magic script that places the kit's own device
-generators and paints its wires: one row of devices under a channel of Metal3 tracks, with the
-MIM caps above. Devices of 10 um and longer are turned so that the row stays 190 um long. IN
-runs on a track between two VSS tracks, and no VDD wire crosses or runs beside it; its riser at
-MKI crosses that device's NWell. Cf is a
-4 x 4 array of units, the four active ones in the centre, ringed by shorted dummies. The layout is
-clean in the kit's KLayout DRC deck and matches the schematic in LVS (run on commit cbcc02b).
-Extraction adds 1.7 fF between IN and OUT, about 8 % of Cf, from the top plates' fringe to the
-bottom plates' rims, so the channel's full scale at tt falls from 408 to 371 mV (linearity bench
-with and without `--schematic`, commit cbcc02b; design notes). With the extracted csa the
-operating bench finds every point that the benches start from at tt, ss_cold and ff_hot; of the
-points with VTHR just under or above the baseline, 3, 12 and 0 fail, where the comparator has two
-states (12 at ss_cold on the schematic too).
+generators and paints its wires: one row of devices under a channel of Metal3 tracks, with the MIM
+caps above. Devices of 10 um and longer are turned so that the row stays 190 um long. IN runs on a
+track between two VSS tracks, and no VDD wire crosses or runs beside it; its riser at MKI crosses
+that device's NWell. Cf is a 4 x 4 array of units, the four active ones in the centre, ringed by
+shorted dummies. The layout is clean in the kit's KLayout DRC deck and matches the schematic in LVS
+(run on commit cbcc02b). Extraction adds 1.7 fF between IN and OUT, about 8 % of Cf, from the top
+plates' fringe to the bottom plates' rims, so the channel's full scale at tt falls from 408 to 371
+mV (linearity bench with and without `--schematic`, commit cbcc02b; design notes). With the
+extracted csa the operating bench finds every point that the benches start from at tt, ss_cold and
+ff_hot; of the points with VTHR just under or above the baseline, 3, 12 and 0 fail, where the
+comparator has two states (12 at ss_cold on the schematic too).
 
 ![csa layout](doc/csa_layout.png)
 
