@@ -2,7 +2,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
@@ -12,7 +11,7 @@ view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-cell_view = view.load_layout(gds, True)
+view.load_layout(gds, True)
 props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 if os.path.exists(props):
     view.load_layer_props(props)
