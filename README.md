@@ -57,7 +57,7 @@ not signed off. The design notes name the dev runs behind every cause.
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Extracted | Status |
 |---|---|---|---|---|---|---|
 | channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
-| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not run | met |
+| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 at tt | met |
 | inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.13 % at tt | met |
 | enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200 e- at tt | pending |
 | gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
