@@ -580,6 +580,6 @@ Feedback capacitance from the plate rims
 Input node and ENC after extraction
    Seen: ENC at tt rose from 189 e- on the schematic to 200 e- with the drawn csa, its csa share
    from 151 to 158 e-. Cause: IN carries 12.2 fF of wiring against the 10 fF estimate (7.7 fF to
-   the VSS shield tracks, 1.7 fF to OUT, 1.8 fF to VDD and KG near MKI), NI 9.2 fF against 2 fF and
-   FOLD 14.7 fF against 3 fF. Fix: open; the row was already pending. Run: noise, tt, on the
+   VSS, which includes the shield tracks, 1.7 fF to OUT, 1.8 fF to VDD and KG near MKI), NI 9.2 fF
+   against 2 fF and FOLD 14.7 fF against 3 fF. Fix: open; the row was already pending. Run: noise, tt, on the
    extracted csa (commit cbcc02b).
