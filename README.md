@@ -48,7 +48,8 @@ The figures below are schematic figures from run C3: `signoff run signoff/goukev
 comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
 this table. The extracted column gives the rows that the drawn csa moves, simulated with the csa
 on its extracted netlist and the other blocks on their schematics by
-`signoff sim signoff/goukev.toml BENCH --corner tt` on commit cbcc02b; csa_pm there comes from
+`signoff sim signoff/goukev.toml BENCH --corner tt` on commit cbcc02b (enc also at ss_cold and
+ff_hot, tt / ss_cold / ff_hot as in the other columns); csa_pm there comes from
 `signoff run signoff/csa.toml` on the same commit, at three corners. "not run" marks rows that
 were not simulated on the extraction. The verdict of the sign-off is
 SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
@@ -59,7 +60,7 @@ not signed off. The design notes name the dev runs behind every cause.
 | channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 at tt | met |
 | inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.13 % at tt | met |
-| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200 e- at tt | pending |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200 / 197 / 196 e- | pending |
 | gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
 | thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
 | thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not run | stretch |
