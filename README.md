@@ -48,8 +48,8 @@ The figures below are schematic figures from run C3: `signoff run signoff/goukev
 comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
 this table. The extracted column gives the rows that the drawn csa moves, simulated with the csa
 on its extracted netlist and the other blocks on their schematics by
-`signoff sim signoff/goukev.toml BENCH --corner tt` on commit cbcc02b (enc also at ss_cold and
-ff_hot, tt / ss_cold / ff_hot as in the other columns); csa_pm there comes from
+`signoff sim signoff/goukev.toml BENCH --corner CORNER` on commit cbcc02b, at tt or at
+tt / ss_cold / ff_hot as in the other columns; csa_pm there comes from
 `signoff run signoff/csa.toml` on the same commit, at three corners. "not run" marks rows that
 were not simulated on the extraction. The verdict of the sign-off is
 SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
@@ -59,14 +59,14 @@ not signed off. The design notes name the dev runs behind every cause.
 |---|---|---|---|---|---|---|
 | channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 at tt | met |
-| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.13 % at tt | met |
+| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.13 / 0.10 / 0.49 % | met |
 | enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200 / 197 / 196 e- | pending |
 | gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
 | thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
 | thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not run | stretch |
 | leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not run | met |
-| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | 0.22 % at tt | met |
-| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | 2.83 % at tt | pending |
+| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | 0.22 / 0.17 / 0.17 % | met |
+| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | 2.83 / 2.14 / 1.88 % | pending |
 | power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not run | met |
 | csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | 78.6 / 81.0 / 77.5 | met |
 | csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
