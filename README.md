@@ -48,7 +48,8 @@ The figures below are schematic figures from run C3: `signoff run signoff/goukev
 comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
 this table. The extracted column gives the rows that the drawn csa moves, simulated with the csa
 on its extracted netlist and the other blocks on their schematics by
-`signoff sim signoff/goukev.toml BENCH --corner CORNER` on commit cbcc02b, at tt or at
+`signoff sim signoff/goukev.toml BENCH --corner CORNER` on commit cbcc02b (later commits keep its
+layout), at tt or at
 tt / ss_cold / ff_hot as in the other columns; csa_pm there comes from
 `signoff run signoff/csa.toml` on the same commit, at three corners. "not run" marks rows that
 were not simulated on the extraction. The verdict of the sign-off is
