@@ -8,7 +8,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := csa shaper comparator trimdac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp
+BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search_short.vvp build/cosim/trim_search_quiet.vvp
 # every sign-off configuration, without the locked limits they include
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
@@ -30,10 +30,16 @@ build/kit/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/s
 	@mkdir -p build/kit
 	cp $< $@
 
-# trim search for ngspice's d_cosim (Icarus)
-build/cosim/trim_search.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
+# trim search for ngspice's d_cosim (Icarus), with fewer looks than the product's 64 to fit CI:
+# 8 looks with a shorter park and settle for the channel bench, and one look for the trim bench,
+# whose runs carry no noise
+build/cosim/trim_search_short.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Ptrim_search_cosim.LOOKS=8 -Ptrim_search_cosim.PARK_CYCLES=5 -Ptrim_search_cosim.SETTLE_CYCLES=10 -o $@ $^
+
+build/cosim/trim_search_quiet.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Ptrim_search_cosim.LOOKS=1 -o $@ $^
 
 # MAIN JOB: the whole channel at the typical corner, trimmed by its logic, counting a noisy pulse train
 demo: $(BUILT)

@@ -345,6 +345,33 @@ Second comparator pass, not taken
    preamp gain still dominates (2.3 mV). Fix: the channel keeps the first pass; the offset stays
    open. Run: dev mismatch and delay decks; operating, linearity, channel.
 
+Trim logic
+----------
+
+HIT held by the hysteresis biased the search
+   Seen: with 16 looks spread over 1.6 us and the trial code held through them (run L1, a dev build), both noise
+   seeds trimmed above the noiseless code (18 and 20 against 16), HIT was high in 0.5 to 0.73 of
+   each look at codes 18 to 21, and both seeds missed the 4,600 e- pulse (errors 2, against 1
+   with the first cut's 8 looks in a row). Cause: once noise lifts HIT over the comparator's upper
+   trip point, 5 to 7 mV of hysteresis hold it high until the noise falls about 3 sigma, so looks
+   taken while the trial code stays count hits that the rising trip point would not give, and bits
+   near the threshold are kept. Fix: every look parks at 11111 first, so each sees the rising trip
+   point alone, and a bit is the majority of 64 looks (8 in the channel bench, with a shorter park
+   and settle). Both seeds then trim to 16 with 0 errors (run L2). Run: channel, tt (run L1 on a dev build, run L2).
+
+The co-simulated search ran at twice its clock
+   Seen: the channel bench's sampling windows lasted half the time their cycle counts give (0.85 us
+   for 80 cycles of 20 ns). Cause: the adc_bridge gives X between its two thresholds, so every
+   rising clock edge went 0 to X to 1, which are two positive edges: every flop was clocked twice,
+   the synchroniser passed HIT within one edge and every count ran at 100 MHz. Fix: the co-simulation
+   shell takes only a clean 1 as high. Run: channel, tt (L1).
+
+Channel bench time with looks from 11111
+   Seen: with 8 looks a bit, each from 11111, one seed's main run took 12 minutes against 5 before,
+   and the bench ran out of its 20 minutes. Cause: 80 code changes, each a DAC step and a HIT edge
+   that the transient resolves in fine steps. Fix: the two seeds' main runs go at once, each in its
+   own folder and ngspice process: 9.9 minutes for the bench (run L2). Run: channel, tt.
+
 Crossed corners
 ---------------
 

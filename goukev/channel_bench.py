@@ -9,6 +9,7 @@ VTHR 1/2 LSB past that trip point, VTHR moves 4,000 e- below it, and six pulses 
 15 % either side of the threshold. The noise is a PWL drawn from the spectrum with a fixed seed and
 added to VTHR, which the comparator compares with the shaper output."""
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,14 +23,17 @@ from goukev.runlog import BenchError, figure
 from goukev.trimcheck import trim_errors
 from goukev.waves import read_columns, rising_edges
 
-PULSES = [(10e-6, 6000), (13e-6, 3400), (16e-6, 20000), (19e-6, 4600), (22e-6, 36000), (26e-6, 8000)]
+PULSES = [(17e-6, 6000), (20e-6, 3400), (23e-6, 20000), (26e-6, 4600), (29e-6, 36000), (33e-6, 8000)]
 THRESHOLD_E = 4000
-COUNT_FROM_S = 9.5e-6
+COUNT_FROM_S = 16.5e-6
 SAMPLE_S = 5e-9
 # VTHR reaches the comparator through 10 kOhm and 1 pF
 FILTER_S = 10e-9
-RUN_S = 29e-6
+RUN_S = 36e-6
 SEEDS = (1, 2)
+# 8 looks a decision, with a shorter park and settle than the product's 64 looks, to fit CI
+SEARCH_BUILD = "trim_search_short.vvp"
+LOOKS = 8
 
 RESET = "vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)\nrrst rst_src rst 1k"
 
@@ -63,23 +67,23 @@ echo "ramp trip_v $&trip"
 MAIN = """goukev channel: power-on reset, co-simulated trim, noisy pulse train
 {header}
 {fixture}
-* VTHR: far below for the operating point, the search level from 0.3 us, the count level from 9 us,
+* VTHR: far below for the operating point, the search level from 0.3 us, the count level from 16 us,
 * with the seeded noise over the whole run
-vthrlevel thr_level 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr_trim} 9u {vthr_trim} 9.01u {vthr_count})
+vthrlevel thr_level 0 pwl(0 0.2 0.2u 0.2 0.3u {vthr_trim} 16u {vthr_trim} 16.01u {vthr_count})
 vnoise noise_raw 0 pwl(
 {noise}
 + )
 bthr thr_src 0 v = v(thr_level) + v(noise_raw)
 * power-on reset of the analog chain, 0.1 to 1.1 us
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
-* 50 MHz clock, 450 cycles: it stops once the search is done
-vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n 450)
+* 50 MHz clock, 780 cycles: it stops once the search is done
+vclk clk 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n 780)
 vrstn rstn 0 pwl(0 0 1.5u 0 1.5005u {vdd})
 vstart start 0 pwl(0 0 2u 0 2.0005u {vdd} 2.04u {vdd} 2.0405u 0)
 """ + LOGIC + """
 .control
 save v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
-tran 0.5n 29u 0 5n
+tran 0.5n 36u 0 5n
 wrdata {wave} v(hit) v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done) v(sampling)
 echo "main done 1"
 .endc
@@ -96,7 +100,7 @@ def sensor_line():
 def measure(root):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runner = Runner(folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+    runner = Runner(folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, SEARCH_BUILD)
 
     reset = [("rrst rst 0 1k", RESET.format(vdd=vdd))]
     # the sensor's third slot arrives at 3 us, after the reset
@@ -116,18 +120,28 @@ def measure(root):
 
     edits = [("xsensor in 0 sensor ileak=0 q1=0 t1=0.25u", sensor_line()),
              ("rrst rst 0 1k", "rrst rst_src rst 1k")]
-    total = 0
+    noise = {}
     for seed in SEEDS:
         samples = int(RUN_S / SAMPLE_S) + 1
-        series = noise_series(frequency, density, SAMPLE_S, samples, seed, filter_s=FILTER_S)
+        noise[seed] = noise_series(frequency, density, SAMPLE_S, samples, seed, filter_s=FILTER_S)
         # rms as the comparator sees it, behind the VTHR filter
         seen = noise_series(frequency, density, SAMPLE_S, samples, seed)
         figure(f"noise_seed{seed}_mv", 1e3 * float(np.std(seen)))
+
+    def main_run(seed):
+        seed_folder = folder / f"seed{seed}"
+        seed_folder.mkdir(exist_ok=True)
+        seed_runner = Runner(seed_folder, root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd,
+                             SEARCH_BUILD)
         # the main deck brings its own reset source
-        runner.run(MAIN, "main", edits=edits, vthr_trim=vthr_trim, vthr_count=vthr_count,
-                   noise=pwl(series, SAMPLE_S), wave=f"channel_seed{seed}.txt")
-        total += seed_errors(folder / f"channel_seed{seed}.txt", vdd, seed)
-    figure("errors", total)
+        seed_runner.run(MAIN, "main", edits=edits, vthr_trim=vthr_trim, vthr_count=vthr_count,
+                        noise=pwl(noise[seed], SAMPLE_S), wave="channel.txt")
+        return seed_folder / "channel.txt"
+
+    # the seeds' main runs go at once, each in its own folder and ngspice process
+    with ThreadPoolExecutor(len(SEEDS)) as pool:
+        waves = list(pool.map(main_run, SEEDS))
+    figure("errors", sum(seed_errors(wave, vdd, seed) for seed, wave in zip(SEEDS, waves)))
 
 
 def seed_errors(path, vdd, seed):
@@ -136,7 +150,7 @@ def seed_errors(path, vdd, seed):
     if wave["done"][-1] < vdd / 2:
         raise BenchError("the trim search never finished")
     final = code_at(wave, len(wave["time"]) - 1, vdd)
-    trials = decisions(wave, vdd, final)
+    trials = decisions(wave, vdd, final, LOOKS)
     if len(trials) != 5:
         raise BenchError(f"expected five trim decisions, saw {len(trials)}")
     trim = trim_errors([(code, hit) for code, hit, _ in trials], final)

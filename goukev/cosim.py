@@ -84,8 +84,8 @@ vstart start 0 pwl(0 0 1u 0 1.0005u {vdd} 1.04u {vdd} 1.0405u 0)
 """ + LOGIC + """
 .control
 save v(t4_src) v(t3_src) v(t2_src) v(t1_src) v(t0_src) v(done)
-tran 1n 7.5u 0 5n
-""" + "".join(f"meas tran level{bit} find v(t{bit}_src) at=7.4u\n" for bit in range(5)) + """meas tran finished find v(done) at=7.4u
+tran 1n 4.5u 0 5n
+""" + "".join(f"meas tran level{bit} find v(t{bit}_src) at=4.4u\n" for bit in range(5)) + """meas tran finished find v(done) at=4.4u
 echo "search t4_v $&level4 t3_v $&level3 t2_v $&level2 t1_v $&level1 t0_v $&level0 done_v $&finished"
 .endc
 .end
@@ -127,7 +127,7 @@ echo "trial base_v $&base hmax_v $&hmax vdd_v $&supply low_v $&low"
 class Runner:
     """ngspice runs in the sample's folder, one thread each."""
 
-    def __init__(self, folder, root, header, netlist, vdd):
+    def __init__(self, folder, root, header, netlist, vdd, logic=None):
         self.folder, self.root, self.vdd = Path(folder), Path(root), vdd
         self.header = f".include {header}\n.include {netlist}"
         self.count = 0
@@ -135,10 +135,11 @@ class Runner:
             f"osdi {KIT / 'osdi' / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"))
         (self.folder / ".spiceinit").write_text(spiceinit)
         # ngspice lowercases the d_cosim argument, so the logic is copied beside the decks
-        logic = self.root / "build" / "cosim" / "trim_search.vvp"
-        if not logic.is_file():
-            raise BenchError(f"{logic} is missing")
-        shutil.copy(logic, self.folder / "trim_search.vvp")
+        if logic:
+            built = self.root / "build" / "cosim" / logic
+            if not built.is_file():
+                raise BenchError(f"{built} is missing")
+            shutil.copy(built, self.folder / "trim_search.vvp")
 
     def run(self, template, tag, **values):
         return self.execute(self.prepare(template, **values), tag)

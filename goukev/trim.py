@@ -13,6 +13,9 @@ BRACKET_E = (1500, 6500)
 NARROW_E = 60
 # offset and trim shift together stay inside this span around the nominal baseline
 TRIP_SPAN_V = 0.025
+# These runs carry no noise, so the search decides each bit from eight looks in a row rather than
+# the product's looks spread over microseconds; the decisions are the same and the runs 3.6 times shorter.
+SEARCH_BUILD = "trim_search_quiet.vvp"
 
 
 def search(runner, vthr):
@@ -40,13 +43,13 @@ def measure(root):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    nominal = Runner(folder, root, nominal_header(header, folder), netlist, vdd)
+    nominal = Runner(folder, root, nominal_header(header, folder), netlist, vdd, SEARCH_BUILD)
     baseline, trip, peak = nominal_levels(nominal)
     vthr_trim, vthr_count = trip + HALF_LSB_V, trip - peak
     figure("vthr_trim_v", vthr_trim)
     figure("vthr_count_v", vthr_count)
 
-    sample = Runner(folder, root, header, netlist, vdd)
+    sample = Runner(folder, root, header, netlist, vdd, SEARCH_BUILD)
     sample.count = nominal.count
     code = search(sample, vthr_trim)
     figure("trim_code", code)

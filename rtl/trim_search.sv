@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module trim_search #(
-    parameter int PARK_CYCLES   = 20,  // trim at 11111 so HIT falls before each trial
-    parameter int SETTLE_CYCLES = 30,  // DAC and comparator settle on the trial code
-    parameter int WINDOW_CYCLES = 8    // samples of HIT per decision
+    parameter int PARK_CYCLES   = 10,  // trim at 11111 so HIT falls before each look
+    parameter int SETTLE_CYCLES = 15,  // DAC and comparator settle on the trial code
+    parameter int LOOKS         = 64   // looks at HIT per decision
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,7 +14,8 @@ module trim_search #(
     output logic       done
 );
 
-    localparam int COUNT_BITS = $clog2(PARK_CYCLES + SETTLE_CYCLES + WINDOW_CYCLES + 1);
+    localparam int COUNT_BITS = $clog2(PARK_CYCLES + SETTLE_CYCLES + 1);
+    localparam int LOOK_BITS  = $clog2(LOOKS + 1);
 
     typedef enum logic [1:0] {IDLE, PARK, SETTLE, SAMPLE} state_t;
 
@@ -22,7 +23,8 @@ module trim_search #(
     logic                  hit_meta;
     logic                  hit_safe;
     logic [COUNT_BITS-1:0] cycles;
-    logic [COUNT_BITS-1:0] hits;
+    logic [LOOK_BITS-1:0]  looks;
+    logic [LOOK_BITS-1:0]  hits;
     logic [2:0]            bit_index;
     logic [4:0]            code;
     logic                  hit_now;
@@ -33,7 +35,7 @@ module trim_search #(
     always_comb begin
         hit_now = 1'b0;
         if (hit_safe) hit_now = 1'b1;
-        keep    = 2 * (32'(hits) + 32'(hit_now)) > WINDOW_CYCLES;
+        keep    = 2 * (32'(hits) + 32'(hit_now)) > LOOKS;
         decided = keep ? (code | (5'b00001 << bit_index)) : code;
     end
 
@@ -49,12 +51,14 @@ module trim_search #(
     end
 
     // SEARCH
-    // Every trial starts from 11111, where HIT is low, so each decision sees the
-    // comparator's rising trip point and its hysteresis drops out of the search.
+    // Every look starts from 11111, where HIT is low, so each sees the comparator's
+    // rising trip point: under noise a HIT held by the hysteresis would bias the count.
+    // Looks spread over the trial let baseline noise slower than one look average out.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
             cycles    <= '0;
+            looks     <= '0;
             hits      <= '0;
             bit_index <= 3'd4;
             code      <= 5'b10000;
@@ -66,6 +70,8 @@ module trim_search #(
                     if (start) begin
                         state     <= PARK;
                         cycles    <= '0;
+                        looks     <= '0;
+                        hits      <= '0;
                         bit_index <= 3'd4;
                         code      <= 5'b00000;
                         trim      <= 5'b11111;
@@ -87,18 +93,18 @@ module trim_search #(
                     if (cycles == COUNT_BITS'(SETTLE_CYCLES - 1)) begin
                         state  <= SAMPLE;
                         cycles <= '0;
-                        hits   <= '0;
                     end else begin
                         cycles <= cycles + 1'b1;
                     end
                 end
 
                 SAMPLE: begin
-                    if (hit_now) hits <= hits + 1'b1;
-                    if (cycles == COUNT_BITS'(WINDOW_CYCLES - 1)) begin
+                    trim <= 5'b11111;
+                    if (looks == LOOK_BITS'(LOOKS - 1)) begin
                         // HIT high at rest: the threshold sits inside the baseline, keep the bit
-                        cycles <= '0;
-                        code   <= decided;
+                        looks <= '0;
+                        hits  <= '0;
+                        code  <= decided;
                         if (bit_index == 3'd0) begin
                             state <= IDLE;
                             done  <= 1'b1;
@@ -106,10 +112,11 @@ module trim_search #(
                         end else begin
                             state     <= PARK;
                             bit_index <= bit_index - 1'b1;
-                            trim      <= 5'b11111;
                         end
                     end else begin
-                        cycles <= cycles + 1'b1;
+                        state <= PARK;
+                        looks <= looks + 1'b1;
+                        if (hit_now) hits <= hits + 1'b1;
                     end
                 end
 

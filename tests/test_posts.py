@@ -121,3 +121,23 @@ def test_startup_not_settled_prints_the_run_end_as_a_lower_bound(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "lower bound" in result.stdout
     assert float(result.stdout.split("settle_us = ")[1].split()[0]) == pytest.approx(2100)
+
+
+def test_decisions_group_their_looks():
+    time = np.arange(0, 10, 0.1)
+    # two looks a decision: code 10000 twice with HIT high, then code 11000 with HIT high once
+    windows = [(1, 1.5), (2, 2.5), (5, 5.5), (6, 6.5)]
+    bits = {"t4": square(time, [(0, 10)]), "t3": square(time, [(4, 10)]), "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
+    wave = {"time": time, "sampling": square(time, windows), "hit": square(time, [(0.5, 3), (4.5, 5.7)]), **bits}
+    assert decisions(wave, 1.2, 0b10000, looks=2) == [(16, True, True), (24, False, False)]
+    assert decisions(wave, 1.2, 0b11000, looks=2) == [(16, True, True), (24, True, False)]
+    with pytest.raises(BenchError):
+        decisions(wave, 1.2, 0b10000, looks=3)
+
+
+def test_a_decision_whose_looks_try_two_codes_is_refused():
+    time = np.arange(0, 10, 0.1)
+    wave = {"time": time, "sampling": square(time, [(1, 1.5), (5, 5.5)]), "hit": 0 * time,
+            "t4": square(time, [(0, 10)]), "t3": square(time, [(4, 10)]), "t2": 0 * time, "t1": 0 * time, "t0": 0 * time}
+    with pytest.raises(BenchError):
+        decisions(wave, 1.2, 0b10000, looks=2)

@@ -31,7 +31,7 @@ binary search sets the trim code. The channel is linear from the noise floor to 
 | trimdac | `xschem/trimdac.sch` | VDD VSS T4 T3 T2 T1 T0 VBD IOUTP IOUTN | 5-bit binary current DAC into the comparator; code 10000 is about zero shift |
 | bias | `xschem/bias.sch` | VDD VSS IREF VBP VCP VBN VCN VBK VBD | cascode bias bus from a 1 uA bench current sunk at IREF |
 | channel | `spice/channel.spice` | VDD VSS IN IREF VREF_CSA VREF_SH VTHR RST T4 T3 T2 T1 T0 HIT | the bias cell, kit buffers on RST, T4..T0 and HIT, and the front end below the bias bus (`frontend`: csa, shaper, comparator, DAC and wire loads) |
-| trim_search | `rtl/trim_search.sv` | clk rst_n start hit, trim[4:0] done | binary search of the trim code, MSB first, 50 MHz |
+| trim_search | `rtl/trim_search.sv` | clk rst_n start hit, trim[4:0] done | binary search of the trim code, MSB first, 50 MHz; each bit is the majority of 64 looks, each taken after parking at 11111 |
 
 The bench references are VREF_CSA = 0.40 V, VREF_SH = 0.75 V and VTHR, each through 10 kOhm with
 1 pF. The sensor model (`spice/sensor.spice`) is 100 fF with a DC leakage of 0 to 2 nA, whose shot
