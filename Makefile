@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp $(LAYOUTS)
+BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search_short.vvp build/cosim/trim_search_quiet.vvp $(LAYOUTS)
 # every sign-off configuration, without the locked limits they include
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
@@ -49,10 +49,16 @@ build/kit/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/s
 	@mkdir -p build/kit
 	cp $< $@
 
-# trim search for ngspice's d_cosim (Icarus)
-build/cosim/trim_search.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
+# trim search for ngspice's d_cosim (Icarus), with fewer looks than the product's 64 to fit CI:
+# 8 looks with a shorter park and settle for the channel bench, and one look for the trim bench,
+# whose runs carry no noise
+build/cosim/trim_search_short.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Ptrim_search_cosim.LOOKS=8 -Ptrim_search_cosim.PARK_CYCLES=5 -Ptrim_search_cosim.SETTLE_CYCLES=10 -o $@ $^
+
+build/cosim/trim_search_quiet.vvp: rtl/trim_search.sv benches/cosim/trim_search_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Ptrim_search_cosim.LOOKS=1 -o $@ $^
 
 # MAIN JOB: the whole channel at the typical corner, trimmed by its logic, counting a noisy pulse train
 demo: $(BUILT)
