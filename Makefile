@@ -8,11 +8,14 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 CELLS := csa shaper comparator trimdac bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BUILT := $(NETLISTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+BUILT := $(NETLISTS) $(LAYOUTS) build/kit/sg13g2_stdcell.spice build/cosim/trim_search.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # every sign-off configuration, without the locked limits they include
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist demo test check signoff crossed clean
+.PHONY: all netlist layout layout-png demo test check signoff crossed clean
 all: $(BUILT)
 
 netlist: $(NETLISTS)
@@ -24,6 +27,20 @@ build/netlist/%.spice: xschem/%.sch
 	@rm -f $@
 	-HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
 	@grep -q '^\.end$$' $@ || { echo "xschem wrote no whole netlist for $<"; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Magic draws each core from its script; the fix-up adds the rhigh layers that Magic leaves out
+build/layout/%.gds: layout/%.tcl layout/fixup.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	$(KLAYOUT_PYTHON) layout/fixup.py $@
+
+layout-png: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 # run-time copy of the kit's standard-cell netlist for the channel's buffers
 build/kit/sg13g2_stdcell.spice: $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice

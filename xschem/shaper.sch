@@ -15,13 +15,13 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=VCP}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=VBN}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=VCN}
 T {Shaper: Cin 6 x 5 fF into a folded-cascode OTA with Cfsh 4 x 5 fF, gain -1.5. VREF_SH 0.75 V: OUT 0.317-0.75 V. Output noise kT n F NG / C_L,eff at a fixed closed-loop tau, so gm1, F and the load are sized together. Baseline holder: OUT against VREF_SH through a 0.1 uA amplifier into a 16 nA pair, whose bank side is divided down to pA into SUM against a fixed pA sink; the current it can move stays at the pA level it carries at rest.} -400 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=F1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {input pair, 2.8 uA each, gm/ID 28, gm1 80 uS. Input noise 4kT(n gm1 + 2 gm_eq,fold + 2 gm_eq,mirror)/gm1^2, about 35 nV/rtHz at 1 to 10 MHz; noise gain 3.1} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=VREF_SH}
 C {lab_pin.sym} 260 30 0 1 {name=l7 sig_type=std_logic lab=TAIL}
@@ -171,14 +171,6 @@ C {lab_pin.sym} 1680 750 0 1 {name=l104 sig_type=std_logic lab=SUM}
 C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=CF4 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 1 {name=l105 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 990 0 1 {name=l106 sig_type=std_logic lab=SUM}
-C {sg13g2_pr/cap_cpara.sym} 240 960 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 240 930 0 1 {name=l107 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 240 990 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {wire estimate, summing node} 280 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 480 960 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 480 930 0 1 {name=l109 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 480 990 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {wire estimate, output} 520 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=CL model=cap_cmim w=3.16u l=3.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 930 0 1 {name=l111 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 720 990 0 1 {name=l112 sig_type=std_logic lab=VSS}
