@@ -24,8 +24,7 @@ def main(gds, png, width=1400):
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = int(width * box.height() / box.width())
-    view.save_image_with_options(png, width, height, 0, 0, 0, box, True)
+    view.save_image(png, width, int(width * box.height() / box.width()))
 
 
 if __name__ == "__main__":
