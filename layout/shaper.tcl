@@ -531,7 +531,8 @@ foreach pin $pins {
 }
 
 # each trunk as near the middle of its pins as the trunks already placed allow
-set taken [list [list $xsum -1e9 1e9] [list $trunk(VSS) -1e9 1e9] [list $trunk(VDD) -1e9 1e9]]
+# no trunk runs within 3 um of SUM's
+set taken [list [list $xsum -1e9 1e9 3.0] [list $trunk(VSS) -1e9 1e9 $pitch] [list $trunk(VDD) -1e9 1e9 $pitch]]
 foreach ch $channels {
     foreach net $chtracks($ch) y $chy($ch) {lappend treach($net) $y}
 }
@@ -545,13 +546,13 @@ foreach net [lsort $trunknets] {
         if {$x < $x0} continue
         set free 1
         foreach t $taken {
-            lassign $t tx ta tb
-            if {abs($x - $tx) < $pitch - 0.001 && $y1 < $tb + 1.0 && $y2 > $ta - 1.0} {set free 0; break}
+            lassign $t tx ta tb clear
+            if {abs($x - $tx) < $clear - 0.001 && $y1 < $tb + 1.0 && $y2 > $ta - 1.0} {set free 0; break}
         }
         if {$free} break
     }
     set trunk($net) $x
-    lappend taken [list $x $y1 $y2]
+    lappend taken [list $x $y1 $y2 $pitch]
 }
 
 # the VSS tracks either side of SUM run as far as it does
