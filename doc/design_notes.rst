@@ -523,3 +523,77 @@ A goal on a figure that no row reads
    the sign-off runs only the benches that rows read, and no locked row reads the operating
    bench. Fix: the goal is gone; the operating bench stays for `signoff sim` while designing, and
    every bench still refuses an operating point that fell back to a transient one. Run: C5.
+
+Layout
+------
+
+The shaper is drawn by ``layout/shaper.tcl`` from Magic's own IHP device generators, with its
+wires painted by the script, and closed on its extracted netlist (C only). Runs named "extract"
+are ``signoff extract signoff/shaper.toml shaper``; "drc" is ``signoff run signoff/shaper.toml
+--only drc``.
+
+Narrow fingers from Magic's MOS generator
+   Seen: 42 Metal1 area, 77 Metal1 space and 8 Via1 space errors, all at fingers of 0.15 to 0.3 um
+   (the holder's long devices and the reset inverter). Cause: below about 0.5 um the generator
+   puts the gate contact's Via1 and Metal1 within 0.16 um of the drain and source contacts, and
+   the drain and source Metal1 stays under 0.09 um2. Fix: such fingers are drawn without the
+   generator's vias (viagate, viasrc, viadrn 0), and the script adds Metal1 and Via1 away from the
+   gate, with the drain and source vias staggered for the 0.13 um gates. Run: drc.
+
+A staggered source via on the tap
+   Seen: LVS found 10 NMOS missing, their sources on VSS. Cause: the lower, staggered source via
+   of the 0.91 um high stack devices reached the row's substrate tap. Fix: the taps sit 1.4 um
+   below the devices. Run: extract.
+
+Wire load of a first floorplan
+   Seen: 101 fF on OUT and 47 fF on SUM, against the 3 fF and 2 fF that the schematic estimated.
+   Cause: every multi-row net ran on a trunk at the cell's left edge, down to the bottom for its
+   label, so OUT's tracks crossed most of the cell next to VDD and VREF_SH. Fix: SUM drops from
+   the cap plate on its own Metal4 onto the input pair and the holder's source and sink, which
+   stand under it, between VSS tracks; every other trunk is Metal4 among its own pins, and none
+   within 3 um of SUM's. SUM now carries 17.4 fF (8.1 fF to VSS, 2.9 fF to OUT, 2.7 fF to IN,
+   1.1 fF to VDD, 0.7 fF to VREF_SH) and OUT 26.4 fF. Run: extract, commit 2fe482e.
+
+The sink bank split into fingers
+   Seen: on the extracted netlist at ff_hot the channel's operating point had OUT at 6 mV and SUM
+   at 0.783 V, and the probe found no crossover. Cause: the sink bank XMHG was drawn as four 8u
+   fingers. In the model four 8u/2u fingers carry 1.46 nA at V_SG 0.115 V, one 32u/2u finger at
+   0.206 V (ff, 70 C), so VGL rose by 91 mV and the sink fell from 9.4 pA to 1.9 pA, under the
+   leakage into SUM. Fix: XMHG is drawn as the schematic's single 32 um finger, with a well tie
+   along both sides for the latch-up reach. The holder's balance at ff_hot rests on this width
+   dependence of the model, which no other check covers (open). Run: stability_shaper on
+   signoff/shaper.toml, ff_hot, and a dev op deck of the channel.
+
+Input pair in four fingers
+   Seen: with XM1 and XM2 entered as ng=4 for the interdigitated pair, the schematic's shaper
+   margin at ff_hot went from 54.6 to 52.2 deg (probe), with no layout involved. Cause: one 12u
+   finger and four 3u fingers differ in the model. Fix: none needed; the extracted figures below
+   are taken with ng=4 in both. Run: stability_shaper --schematic on signoff/shaper.toml, ff_hot.
+
+A phase margin of -299 deg
+   Seen: on the first floorplan's extracted netlist the probe printed pm_deg = -299.0 at tt, while
+   the step gave 76 deg. Cause: with 101 fF on OUT the loop phase at crossover passed -360 deg,
+   and the probe takes 180 deg plus the unwrapped phase without bringing it into range. Fix: gone
+   with the lower wire load (60.8 deg); the probe's arithmetic is unchanged (open).
+   Run: stability_shaper on signoff/shaper.toml, tt.
+
+The shaper's own row with undrawn neighbours
+   Seen: ``signoff run signoff/shaper.toml`` measures shaper_pm on the extracted shaper (60.8,
+   61.4 and 58.3 deg at tt, ss_cold and ff_hot) but fails the row, "csa, comparator, trimdac, bias
+   has no layout yet". Cause: the loop bench holds the whole channel, and an analog configuration
+   judges a row only when every cell of its bench is drawn. Fix: open; the row is pending until
+   the other blocks are drawn or the bench holds the shaper alone. Run: signoff run
+   signoff/shaper.toml on commit baf8ee1.
+
+Holder nodes coupled into SUM
+   Seen: on the extracted shaper the noise bench gives 200.5 e- at tt against 193.1 e- on the
+   schematic of the same commit; the shaper's share below 100 kHz rose from 13.9 to 41.1 e-,
+   while the bands above 10 MHz fell with the extracted load. Cause: 0.54 fF of wiring and
+   device-edge capacitance from the holder's own nodes into SUM (HM 0.29 fF, mostly around the
+   0.15u/13u source XMHS, NK1 0.16 fF around the first sink unit XMHK1, VGL 0.08 fF where its
+   track passes under SUM's trunk). At 10 kHz 0.29 fF is as large a path from HM into SUM as the
+   source's own pA-level gm. The same bench with those three capacitors taken out of the
+   extracted netlist gives 182.9 e- and 25.8 e- below 100 kHz; taking out SUM's couplings to VDD,
+   VREF_SH, VBN and the OTA's own nodes changes nothing. Fix: open (a layout that keeps HM, NK1
+   and VGL further from SUM). Run: noise, tt, on commit baf8ee1, and dev copies of that run with
+   edited netlists.
