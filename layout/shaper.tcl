@@ -1,7 +1,3 @@
-# Run from the project root:
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shaper.tcl
-# Writes build/layout/shaper.gds, which the rhigh fix-up (layout/fixup.py) completes.
-
 # SIZES (xschem/shaper.sch)
 set pair_w 12;  set pair_l 0.5;  set pair_nf 4     ;# XM1, XM2, two fingers per half
 set tail_w 5;   set tail_l 1;    set tail_nf 5
@@ -29,6 +25,7 @@ set gap 1.6             ;# between devices in a row
 set vsize 0.3           ;# via1 to via4 landing
 set narrow 0.5          ;# fingers narrower than this get their vias from here, not from the generator
 
+# generated cells get random names: a fixed seed keeps the GDS the same from run to run
 random seed 1
 load shaper
 box values 0 0 0 0
@@ -102,9 +99,12 @@ proc center {inst dev x y params} {
     return [moveto $inst [expr {$x - $hx}] [expr {$y - $hy}]]
 }
 
+# findlabel only warns when the label is missing, so the box starts far away to catch that
 proc labelxy {inst lab} {
+    box values -9999um -9999um -9999um -9999um
     findlabel $inst/$lab
     set b [box values]
+    if {[lindex $b 0] < -9000} {error "no label $lab in $inst"}
     return [list [grid [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]] [grid [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]]
 }
 
