@@ -46,36 +46,44 @@ The figures below are schematic figures from run C3: `signoff run signoff/goukev
 `signoff run signoff/goukev.toml --only faults`, whose clean run is the whole specification, on
 2026-12-20, configuration `goukev`, with the bench and corner named in each row; the channel row
 comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
-this table. No core is drawn yet, so the extracted column is empty. The verdict of the sign-off is
+this table. The shaper is now drawn (`layout/shaper.tcl`, `doc/shaper_layout.png`), and its
+extracted column is taken with the shaper on its extracted netlist (C only) and the other blocks
+on their schematics, on the layout of commit 2fe482e: shaper_pm from `signoff run
+signoff/shaper.toml`, the others from `signoff sim signoff/goukev.toml BENCH --corner tt`. Rows
+marked "not run" were not simulated on the drawn shaper. The verdict of the sign-off is
 SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
 not signed off. The design notes name the dev runs behind every cause.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Extracted | Status |
 |---|---|---|---|---|---|---|
-| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not drawn | pending |
-| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not drawn | met |
-| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | not drawn | met |
-| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | not drawn | pending |
-| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not drawn | pending (1 sample stops) |
-| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not drawn | pending (7 out of range, 2 stop) |
-| thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not drawn | stretch |
-| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not drawn | met |
-| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | not drawn | met |
-| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | not drawn | pending |
-| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not drawn | met |
-| csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | not drawn | met |
+| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
+| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not run | met |
+| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.12 % (tt) | met |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200.3 e- (tt) | pending |
+| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
+| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
+| thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not run | stretch |
+| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not run | met |
+| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | not run | met |
+| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | not run | pending |
+| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not run | met |
+| csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | not run | met |
 | csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
-| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | not drawn | met |
-| shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | | step within 3.5 deg |
-| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | not drawn | met |
+| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | 60.4 / 61.0 / 57.8 | met on the schematic, pending on the layout |
+| shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | 59.1 / 65.5, 59.8 / 65.8, 56.2 / 63.9 | step within 3.5 deg |
+| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | 358.6 us (tt) | met |
 | model, logic and flow rows | | | | | | not built, pending |
 
 The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
 csa gives 151 e-, the shaper with the comparator as its load 89 e- (14 e- of it below 100 kHz,
-where the holder acts), the bias lines 62 e- and the leakage 34 e-. The operating-point bench
+where the holder acts), the bias lines 62 e- and the leakage 34 e-. With the shaper drawn the
+ENC at tt is 200.3 e- against 193.1 e- on the schematic of the same commit, and the shaper's share
+below 100 kHz is 41.2 e- against 13.9 e-, from the holder's nodes coupled into the summing node
+(design notes, Layout). The operating-point bench
 (`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
 point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
-commit 7827107, the circuits of run C3). The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
+commit 7827107, the circuits of run C3); with the shaper drawn it fails one of them at ss_cold,
+which the design notes trace to the extraction's floating resistor bodies. The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
 at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
 caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
@@ -89,8 +97,8 @@ Sweeps outside CI: `make crossed` runs each block's shortest bench once at the c
 ## Setting up and running
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice with
-d_cosim and Icarus Verilog, xschem, Python 3 with NumPy and pytest, and `signoff`, the project's
-sign-off tool. Two commands serve a fresh machine:
+d_cosim and Icarus Verilog, xschem, Magic and KLayout's Python module (`$PYTHON_EXE`) for the
+layout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Two commands serve a fresh machine:
 
 - `make demo` is the main job: it builds the netlists and the co-simulated logic, then runs the
   whole channel at the typical corner (power-on reset, trim by the logic, a noisy pulse train) and
@@ -115,4 +123,5 @@ prints. While designing, one bench runs at one corner with
 | `tests/` | tests of the measurements; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossed/` | the configuration of the crossed corners, outside CI |
-| `doc/` | design review table and design notes |
+| `layout/` | Magic scripts of the drawn cores, the GDS fix-up of their rhigh resistors, the picture script |
+| `doc/` | design review table, design notes and the layout picture |
