@@ -609,8 +609,8 @@ Floating resistor bodies in the extracted netlist
    converges (baseline 0.748 V) once those three nodes are left out, or once the junction areas
    of the extracted devices are left to the model, and fails with the nodes but without their
    1e15 Ohm. Fix: open; the nodes come from the extraction, not from a wire of the layout.
-   Run: operating at tt (commit baf8ee1), ss_cold and ff_hot (commit 2fe482e), on the extracted
-   shaper and with --schematic, and dev copies of run_04 at ss_cold.
+   Run: operating at tt, ss_cold and ff_hot (commit 2fe482e), on the extracted shaper and with
+   --schematic, and dev copies of run_04 at ss_cold.
 
 Slower start on the drawn shaper
    Seen: the startup bench settles in 358.6 us at tt on the extracted shaper, against 225.9 us

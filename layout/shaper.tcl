@@ -125,8 +125,8 @@ set resistors [list \
     [list RDD rhigh $rrep_w $rrep_l - VDD SD VSS]]
 set bank [mos MHG sg13_lv_pmos 32 2 1 VGL VGL VREF_SH]
 
-# name kind {devices} {device edge x}: the device's edge is brought to x, which lines the
-# devices on SUM up under its Metal4 trunk
+# name kind {devices} {device right offset}: that device's right edge goes to SUM's trunk plus
+# the offset, which lines the devices on SUM up under the trunk
 set rows {}
 lappend rows [list P pmos [list \
     [mos MIP  sg13_lv_pmos 0.3 0.13 1 RSTB RST VDD] \
