@@ -223,6 +223,13 @@ foreach row $rows {
     collect $name $devs [expr {$kind eq "pmos" ? "VDD" : "VSS"}]
 }
 
+# The holder's own nets keep their trunks 12 um from SUM's, and in SUM's channels their
+# tracks come first: 0.29 fF from HM's trunk into SUM doubled the holder's noise below 100 kHz.
+set holder {HM HD HO HT HTN VGL NK1}
+proc holderfirst {a b} {
+    return [expr {($b in $::holder) - ($a in $::holder)}]
+}
+
 # Track order: SUM between VSS shields on the track nearest the devices, so that no other
 # net's strap crosses it, and the digital reset lines far from it.
 set order {VSS VREF_SH OUT VDD}
@@ -246,7 +253,7 @@ foreach ch $channels {
         if {[string index $ch 0] eq "g"} {
             lappend tracks VSS SUM VSS
         } else {
-            set tracks [concat VSS SUM VSS $tracks]
+            set tracks [concat VSS SUM VSS [lsort -command holderfirst $tracks]]
         }
     }
     set chtracks($ch) $tracks
@@ -544,7 +551,7 @@ foreach net [lsort $trunknets] {
     for {set k 0} {$k < 400} {incr k} {
         set x [grid [expr {$mid + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * $pitch}]]
         if {$x < $x0} continue
-        set free 1
+        set free [expr {$net ni $holder || abs($x - $xsum) >= 12.0}]
         foreach t $taken {
             lassign $t tx ta tb clear
             if {abs($x - $tx) < $clear - 0.001 && $y1 < $tb + 1.0 && $y2 > $ta - 1.0} {set free 0; break}
