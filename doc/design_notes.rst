@@ -551,8 +551,8 @@ Wire load of a first floorplan
    label, so OUT's tracks crossed most of the cell next to VDD and VREF_SH. Fix: SUM drops from
    the cap plate on its own Metal4 onto the input pair and the holder's source and sink, which
    stand under it, between VSS tracks; every other trunk is Metal4 among its own pins, and none
-   within 3 um of SUM's. SUM now carries 17.4 fF (8.1 fF to VSS, 2.9 fF to OUT, 2.7 fF to IN,
-   1.1 fF to VDD, 0.7 fF to VREF_SH) and OUT 26.4 fF. Run: extract, commit 2fe482e.
+   within 3 um of SUM's. SUM now carries 17.5 fF (8.6 fF to VSS, 2.9 fF to OUT, 2.7 fF to IN,
+   1.1 fF to VDD, 0.7 fF to VREF_SH) and OUT 26.8 fF. Run: extract, commit f57f648.
 
 The sink bank split into fingers
    Seen: on the extracted netlist at ff_hot the channel's operating point had OUT at 6 mV and SUM
@@ -578,25 +578,26 @@ A phase margin of -299 deg
    Run: stability_shaper on signoff/shaper.toml, tt.
 
 The shaper's own row with undrawn neighbours
-   Seen: ``signoff run signoff/shaper.toml`` measures shaper_pm on the extracted shaper (60.8,
-   61.4 and 58.3 deg at tt, ss_cold and ff_hot) but fails the row, "csa, comparator, trimdac, bias
+   Seen: ``signoff run signoff/shaper.toml`` measures shaper_pm on the extracted shaper (60.6,
+   61.2 and 58.0 deg at tt, ss_cold and ff_hot) but fails the row, "csa, comparator, trimdac, bias
    has no layout yet". Cause: the loop bench holds the whole channel, and an analog configuration
    judges a row only when every cell of its bench is drawn. Fix: open; the row is pending until
    the other blocks are drawn or the bench holds the shaper alone. Run: signoff run
-   signoff/shaper.toml on commit baf8ee1.
+   signoff/shaper.toml on commit f57f648.
 
 Holder nodes coupled into SUM
-   Seen: on the extracted shaper the noise bench gives 200.5 e- at tt against 193.1 e- on the
-   schematic of the same commit; the shaper's share below 100 kHz rose from 13.9 to 41.1 e-,
-   while the bands above 10 MHz fell with the extracted load. Cause: 0.54 fF of wiring and
-   device-edge capacitance from the holder's own nodes into SUM (HM 0.29 fF, mostly around the
-   0.15u/13u source XMHS, NK1 0.16 fF around the first sink unit XMHK1, VGL 0.08 fF where its
-   track passes under SUM's trunk). At 10 kHz 0.29 fF is as large a path from HM into SUM as the
-   source's own pA-level gm. The same bench with those three capacitors taken out of the
-   extracted netlist gives 182.9 e- and 25.8 e- below 100 kHz; taking out SUM's couplings to VDD,
-   VREF_SH, VBN and the OTA's own nodes changes nothing. Fix: open (a layout that keeps HM, NK1
-   and VGL further from SUM). Run: noise, tt, on commit baf8ee1, and dev copies of that run with
-   edited netlists.
+   Seen: on the extracted shaper the noise bench gave 200.3 e- at tt against 193.1 e- on the
+   schematic of the same commit; the shaper's share below 100 kHz rose from 13.9 to 41.2 e-,
+   while the bands above 10 MHz fell with the extracted load. Cause: 0.54 fF from the holder's
+   own nodes into SUM: HM 0.29 fF, whose Metal4 trunk ran 7.7 um beside SUM's for 37 um, NK1
+   0.16 fF around the first sink unit XMHK1, and VGL 0.08 fF where its track passes under SUM's
+   trunk. At 10 kHz 0.29 fF is as large a path from HM into SUM as the source's own pA-level gm.
+   In dev copies of that run, taking the three capacitors out of the extracted netlist gave
+   182.9 e-, and taking out SUM's couplings to VDD, VREF_SH, VBN and the OTA's nodes changed
+   nothing. Fix: the holder's trunks keep 12 um from SUM's, which leaves NK1 and VGL (0.25 fF);
+   the bench then gives 182.6 e-, with 26.0 e- below 100 kHz. Run: noise, tt, on the extracted
+   shaper (commits 2fe482e and f57f648) and with --schematic, and dev copies with edited
+   netlists of an earlier run (commit baf8ee1).
 
 Floating resistor bodies in the extracted netlist
    Seen: on the extracted shaper the operating bench fails one point at ss_cold of those that the

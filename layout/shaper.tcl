@@ -224,7 +224,7 @@ foreach row $rows {
 }
 
 # The holder's own nets keep their trunks 12 um from SUM's, and in SUM's channels their
-# tracks come first: 0.29 fF from HM's trunk into SUM doubled the holder's noise below 100 kHz.
+# tracks come first: 0.29 fF from HM's trunk into SUM tripled the holder's noise below 100 kHz.
 set holder {HM HD HO HT HTN VGL NK1}
 proc holderfirst {a b} {
     return [expr {($b in $::holder) - ($a in $::holder)}]

@@ -48,7 +48,7 @@ The figures below are schematic figures from run C3: `signoff run signoff/goukev
 comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
 this table. The shaper is now drawn (`layout/shaper.tcl`, `doc/shaper_layout.png`), and its
 extracted column is taken with the shaper on its extracted netlist (C only) and the other blocks
-on their schematics, on the layout of commit 2fe482e: shaper_pm from `signoff run
+on their schematics, on the layout of commit f57f648: shaper_pm from `signoff run
 signoff/shaper.toml`, the others from `signoff sim signoff/goukev.toml BENCH --corner tt`. Rows
 marked "not run" were not simulated on the drawn shaper. The verdict of the sign-off is
 SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
@@ -59,7 +59,7 @@ not signed off. The design notes name the dev runs behind every cause.
 | channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not run | met |
 | inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.12 % (tt) | met |
-| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200.3 e- (tt) | pending |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 182.6 e- (tt) | pending |
 | gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
 | thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
 | thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not run | stretch |
@@ -69,17 +69,17 @@ not signed off. The design notes name the dev runs behind every cause.
 | power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not run | met |
 | csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | not run | met |
 | csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
-| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | 60.4 / 61.0 / 57.8 | met on the schematic, pending on the layout |
-| shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | 59.1 / 65.5, 59.8 / 65.8, 56.2 / 63.9 | step within 3.5 deg |
+| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | 60.6 / 61.2 / 58.0 | met on the schematic, pending on the layout |
+| shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | 59.6 / 65.7, 60.3 / 66.0, 56.6 / 64.1 | step within 3.5 deg |
 | startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | 358.6 us (tt) | met |
 | model, logic and flow rows | | | | | | not built, pending |
 
 The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
 csa gives 151 e-, the shaper with the comparator as its load 89 e- (14 e- of it below 100 kHz,
 where the holder acts), the bias lines 62 e- and the leakage 34 e-. With the shaper drawn the
-ENC at tt is 200.3 e- against 193.1 e- on the schematic of the same commit, and the shaper's share
-below 100 kHz is 41.2 e- against 13.9 e-, from the holder's nodes coupled into the summing node
-(design notes, Layout). The operating-point bench
+ENC at tt is 182.6 e- against 193.1 e- on the schematic of the same commit: the shaper's share is
+83.8 e- (91.6 e-), of which 26.0 e- (13.9 e-) below 100 kHz, where the holder's nodes still couple
+into the summing node (design notes, Layout). The operating-point bench
 (`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
 point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
 commit 7827107, the circuits of run C3); with the shaper drawn it fails one of them at ss_cold,
