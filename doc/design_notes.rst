@@ -600,22 +600,24 @@ Holder nodes coupled into SUM
    netlists of an earlier run (commit baf8ee1).
 
 Floating resistor bodies in the extracted netlist
-   Seen: on the extracted shaper the operating bench fails one point at ss_cold of those that the
-   benches start from (no leakage, VTHR 0.3 V, code 00000): gmin and source stepping both
-   fail, where the schematic of the same commit converges at every such point. The points near
-   the baseline fail more often too: 11 of 18 at tt and 12 at ss_cold, against 4 and 11 on the
-   schematic, and none at ff_hot. Cause: the extraction gives each rhigh body a node of its own,
-   joined to the circuit only by its wiring capacitance (1.9 to 5.6 fF), and the sign-off ties
-   each such node to ground through 1e15 Ohm. In a dev copy of the failing deck the point
-   converges (baseline 0.748 V) once those three nodes are left out, or once the junction areas
-   of the extracted devices are left to the model, and fails with the nodes but without their
-   1e15 Ohm. Fix: open; the nodes come from the extraction, not from a wire of the layout.
-   Run: operating at tt, ss_cold and ff_hot (commit 2fe482e), on the extracted shaper and with
-   --schematic, and dev copies of run_04 at ss_cold.
+   Seen: on the layout of commit 2fe482e the operating bench failed one point at ss_cold of those
+   that the benches start from (no leakage, VTHR 0.3 V, code 00000): gmin and source stepping
+   both failed, where the schematic converges at every such point. On the final layout (commit
+   f57f648) every such point converges at tt, ss_cold and ff_hot, but more of the points near the
+   baseline fail: 7 of 18 at tt and 14 at ss_cold, against 4 and 11 on the schematic, and none at
+   ff_hot. Cause: the extraction gives each rhigh body a node of its own, joined to the circuit
+   only by its wiring capacitance (1.9 to 5.6 fF), and the sign-off ties each such node to ground
+   through 1e15 Ohm. In a dev copy of the failing deck the point converged (baseline 0.748 V)
+   once those three nodes were left out, or once the junction areas of the extracted devices were
+   left to the model, and failed with the nodes but without their 1e15 Ohm. Fix: open; the nodes
+   come from the extraction, not from a wire of the layout, and the margin is thin either way.
+   Run: operating at tt, ss_cold and ff_hot on the extracted shaper (commits 2fe482e and f57f648)
+   and with --schematic, and dev copies of run_04 at ss_cold.
 
 Slower start on the drawn shaper
-   Seen: the startup bench settles in 358.6 us at tt on the extracted shaper, against 225.9 us
-   on the schematic of the same commit (limit 2,000 us). Cause: not traced; the holder's pA-level
-   nodes now carry their wiring (VGL 59 fF, SUM 17.4 fF, HM 21 fF). Fix: none needed for the row;
-   the other corners were not run on the layout. Run: startup, tt, commit 2fe482e, on the
-   extracted shaper and with --schematic.
+   Seen: the startup bench settles in 333 us at tt on the extracted shaper (358.6 us on the
+   layout of commit 2fe482e), against 225.9 us on the schematic of the same commit (limit
+   2,000 us). Cause: not traced; the holder's pA-level nodes now carry their wiring (VGL 59 fF,
+   SUM 17.5 fF, HM 20 fF). Fix: none needed for the row; the other corners were not run on the
+   layout. Run: startup, tt, commits 2fe482e and f57f648, on the extracted shaper and with
+   --schematic.

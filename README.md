@@ -58,7 +58,7 @@ not signed off. The design notes name the dev runs behind every cause.
 |---|---|---|---|---|---|---|
 | channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | not run | met |
-| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.12 % (tt) | met |
+| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.14 % (tt) | met |
 | enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 182.6 e- (tt) | pending |
 | gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
 | thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
@@ -71,7 +71,7 @@ not signed off. The design notes name the dev runs behind every cause.
 | csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
 | shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | 60.6 / 61.2 / 58.0 | met on the schematic, pending on the layout |
 | shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | 59.6 / 65.7, 60.3 / 66.0, 56.6 / 64.1 | step within 3.5 deg |
-| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | 358.6 us (tt) | met |
+| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | 333 us (tt) | met |
 | model, logic and flow rows | | | | | | not built, pending |
 
 The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
@@ -82,8 +82,8 @@ ENC at tt is 182.6 e- against 193.1 e- on the schematic of the same commit: the 
 into the summing node (design notes, Layout). The operating-point bench
 (`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
 point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
-commit 7827107, the circuits of run C3); with the shaper drawn it fails one of them at ss_cold,
-which the design notes trace to the extraction's floating resistor bodies. The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
+commit 7827107, the circuits of run C3), and again with the shaper drawn (commit f57f648),
+where more of the points near the baseline fail than on the schematic (design notes). The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
 at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
 caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
