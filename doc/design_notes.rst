@@ -567,7 +567,7 @@ The sink bank split into fingers
 Input pair in four fingers
    Seen: with XM1 and XM2 entered as ng=4 for the interdigitated pair, the schematic's shaper
    margin at ff_hot went from 54.6 to 52.2 deg (probe), with no layout involved. Cause: one 12u
-   finger and four 3u fingers differ in the model. Fix: none needed; the extracted figures below
+   finger and four 3u fingers differ in the model. Fix: none needed; the README's extracted figures
    are taken with ng=4 in both. Run: stability_shaper --schematic on signoff/shaper.toml, ff_hot.
 
 A phase margin of -299 deg
@@ -605,7 +605,7 @@ Floating resistor bodies in the extracted netlist
    both failed, where the schematic converges at every such point. On the final layout (commit
    f57f648) every such point converges at tt, ss_cold and ff_hot, but more of the points near the
    baseline fail: 7 of 18 at tt and 14 at ss_cold, against 4 and 11 on the schematic, and none at
-   ff_hot. Cause: the extraction gives each rhigh body a node of its own, joined to the circuit
+   ff_hot. Cause of the failing point: the extraction gives each rhigh body a node of its own, joined to the circuit
    only by its wiring capacitance (1.9 to 5.6 fF), and the sign-off ties each such node to ground
    through 1e15 Ohm. In a dev copy of the failing deck the point converged (baseline 0.748 V)
    once those three nodes were left out, or once the junction areas of the extracted devices were
