@@ -605,9 +605,9 @@ Floating resistor bodies in the extracted netlist
    both failed, where the schematic converges at every such point. On the final layout (commit
    f57f648) every such point converges at tt, ss_cold and ff_hot, but more of the points near the
    baseline fail: 7 of 18 at tt and 14 at ss_cold, against 4 and 11 on the schematic, and none at
-   ff_hot. Cause of the failing point: the extraction gives each rhigh body a node of its own, joined to the circuit
-   only by its wiring capacitance (1.9 to 5.6 fF), and the sign-off ties each such node to ground
-   through 1e15 Ohm. In a dev copy of the failing deck the point converged (baseline 0.748 V)
+   ff_hot. Cause of the failing point: the extraction gives each rhigh body a node of its own,
+   joined to the circuit only by its wiring capacitance (1.9 to 5.6 fF), and the sign-off ties
+   each such node to ground through 1e15 Ohm. In a dev copy of the failing deck the point converged (baseline 0.748 V)
    once those three nodes were left out, or once the junction areas of the extracted devices were
    left to the model, and failed with the nodes but without their 1e15 Ohm. Fix: open; the nodes
    come from the extraction, not from a wire of the layout, and the margin is thin either way.
