@@ -83,8 +83,8 @@ into the summing node (design notes, Layout). The operating-point bench
 (`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
 point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
 commit 7827107, the circuits of run C3), and again with the shaper drawn (commit f57f648),
-where more of the points near the baseline fail than on the schematic (design notes). The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
-at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
+where more of the points near the baseline fail than on the schematic (design notes). The trimmed
+thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
 caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
 7421faa) and C6 (commit bb40dec, `bash .ci/run`) gave every figure of this table again; C5 ended on
@@ -98,7 +98,8 @@ Sweeps outside CI: `make crossed` runs each block's shortest bench once at the c
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice with
 d_cosim and Icarus Verilog, xschem, Magic and KLayout's Python module (`$PYTHON_EXE`) for the
-layout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Two commands serve a fresh machine:
+layout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Two commands
+serve a fresh machine:
 
 - `make demo` is the main job: it builds the netlists and the co-simulated logic, then runs the
   whole channel at the typical corner (power-on reset, trim by the logic, a noisy pulse train) and
