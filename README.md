@@ -84,7 +84,8 @@ into the summing node (design notes, Layout). The operating-point bench
 point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
 commit 7827107, the circuits of run C3), and again with the shaper drawn (commit f57f648),
 where more of the points near the baseline fail than on the schematic (design notes). The trimmed
-thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
+thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed at the 4,000 e- peak
+and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
 caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
 7421faa) and C6 (commit bb40dec, `bash .ci/run`) gave every figure of this table again; C5 ended on
