@@ -31,12 +31,13 @@ build/netlist/%.spice: xschem/%.sch
 layout: $(LAYOUTS)
 
 # Magic exits 0 even when the script stops on an error, and the script writes the GDS last,
-# so the GDS itself is the test
-build/layout/%.gds: layout/%.tcl
+# so the GDS itself is the test; the fix-up adds the rhigh layers that Magic leaves out
+build/layout/%.gds: layout/%.tcl layout/fixup.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "Magic wrote no $@"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/fixup.py $@
 
 # layout pictures for the documents, committed
 pictures: $(LAYOUTS:build/layout/%.gds=doc/%_layout.png)

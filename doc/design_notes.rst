@@ -554,6 +554,9 @@ A goal on a figure that no row reads
 Layout
 ------
 
+csa
+~~~
+
 The csa core is drawn by ``layout/csa.tcl`` from the kit's Magic generators. Runs named "csa
 run" are ``signoff run signoff/csa.toml``; extraction figures come from
 ``signoff extract signoff/csa.toml csa`` (``build/extracted/csa.spice``).
@@ -610,3 +613,101 @@ Input node and ENC after extraction
    VSS, which includes the shield tracks, 1.7 fF to OUT, 1.8 fF to VDD and KG near MKI), NI 9.2 fF
    against 2 fF and FOLD 14.7 fF against 3 fF. Fix: open; the row was already pending. Run: noise, tt, on the
    extracted csa (commit cbcc02b).
+
+shaper
+~~~~~~
+
+The shaper is drawn by ``layout/shaper.tcl`` from Magic's own IHP device generators, with its
+wires painted by the script, and closed on its extracted netlist (C only). Runs named "extract"
+are ``signoff extract signoff/shaper.toml shaper``; "drc" is ``signoff run signoff/shaper.toml
+--only drc``.
+
+Narrow fingers from Magic's MOS generator
+   Seen: 42 Metal1 area, 77 Metal1 space and 8 Via1 space errors, all at fingers of 0.15 to 0.3 um
+   (the holder's long devices and the reset inverter). Cause: below about 0.5 um the generator
+   puts the gate contact's Via1 and Metal1 within 0.16 um of the drain and source contacts, and
+   the drain and source Metal1 stays under 0.09 um2. Fix: such fingers are drawn without the
+   generator's vias (viagate, viasrc, viadrn 0), and the script adds Metal1 and Via1 away from the
+   gate, with the drain and source vias staggered for the 0.13 um gates. Run: drc.
+
+A staggered source via on the tap
+   Seen: LVS found 10 NMOS missing, their sources on VSS. Cause: the lower, staggered source via
+   of the 0.91 um high stack devices reached the row's substrate tap. Fix: the taps sit 1.4 um
+   below the devices. Run: extract.
+
+Wire load of a first floorplan
+   Seen: 101 fF on OUT and 47 fF on SUM, against the 3 fF and 2 fF that the schematic estimated.
+   Cause: every multi-row net ran on a trunk at the cell's left edge, down to the bottom for its
+   label, so OUT's tracks crossed most of the cell next to VDD and VREF_SH. Fix: SUM drops from
+   the cap plate on its own Metal4 onto the input pair and the holder's source and sink, which
+   stand under it, between VSS tracks; every other trunk is Metal4 among its own pins, and none
+   within 3 um of SUM's. SUM now carries 17.5 fF (8.6 fF to VSS, 2.9 fF to OUT, 2.7 fF to IN,
+   1.1 fF to VDD, 0.7 fF to VREF_SH) and OUT 26.8 fF. Run: extract, commit f57f648.
+
+The sink bank split into fingers
+   Seen: on the extracted netlist at ff_hot the channel's operating point had OUT at 6 mV and SUM
+   at 0.783 V, and the probe found no crossover. Cause: the sink bank XMHG was drawn as four 8u
+   fingers. In the model four 8u/2u fingers carry 1.46 nA at V_SG 0.115 V, one 32u/2u finger at
+   0.206 V (ff, 70 C), so VGL rose by 91 mV and the sink fell from 9.4 pA to 1.9 pA, under the
+   leakage into SUM. Fix: XMHG is drawn as the schematic's single 32 um finger, with a well tie
+   along both sides for the latch-up reach. The holder's balance at ff_hot rests on this width
+   dependence of the model, which no other check covers (open). Run: stability_shaper on
+   signoff/shaper.toml, ff_hot, and a dev op deck of the channel.
+
+Input pair in four fingers
+   Seen: with XM1 and XM2 entered as ng=4 for the interdigitated pair, the schematic's shaper
+   margin at ff_hot went from 54.6 to 52.2 deg (probe), with no layout involved. Cause: one 12u
+   finger and four 3u fingers differ in the model. Fix: none needed; the README's extracted figures
+   are taken with ng=4 in both. Run: stability_shaper --schematic on signoff/shaper.toml, ff_hot.
+
+A phase margin of -299 deg
+   Seen: on the first floorplan's extracted netlist the probe printed pm_deg = -299.0 at tt, while
+   the step gave 76 deg. Cause: with 101 fF on OUT the loop phase at crossover passed -360 deg,
+   and the probe takes 180 deg plus the unwrapped phase without bringing it into range. Fix: gone
+   with the lower wire load (60.8 deg); the probe's arithmetic is unchanged (open).
+   Run: stability_shaper on signoff/shaper.toml, tt.
+
+The shaper's own row with undrawn neighbours
+   Seen: ``signoff run signoff/shaper.toml`` measures shaper_pm on the extracted shaper (60.6,
+   61.2 and 58.0 deg at tt, ss_cold and ff_hot) but fails the row, "csa, comparator, trimdac, bias
+   has no layout yet". Cause: the loop bench holds the whole channel, and an analog configuration
+   judges a row only when every cell of its bench is drawn. Fix: open; the row is pending until
+   the other blocks are drawn or the bench holds the shaper alone. Run: signoff run
+   signoff/shaper.toml on commit f57f648.
+
+Holder nodes coupled into SUM
+   Seen: on the extracted shaper the noise bench gave 200.3 e- at tt against 193.1 e- on the
+   schematic of the same commit; the shaper's share below 100 kHz rose from 13.9 to 41.2 e-,
+   while the bands above 10 MHz fell with the extracted load. Cause: 0.54 fF from the holder's
+   own nodes into SUM: HM 0.29 fF, whose Metal4 trunk ran 7.7 um beside SUM's for 37 um, NK1
+   0.16 fF around the first sink unit XMHK1, and VGL 0.08 fF where its track passes under SUM's
+   trunk. At 10 kHz 0.29 fF is as large a path from HM into SUM as the source's own pA-level gm.
+   In dev copies of that run, taking the three capacitors out of the extracted netlist gave
+   182.9 e-, and taking out SUM's couplings to VDD, VREF_SH, VBN and the OTA's nodes changed
+   nothing. Fix: the holder's trunks keep 12 um from SUM's, which leaves NK1 and VGL (0.25 fF);
+   the bench then gives 182.6 e-, with 26.0 e- below 100 kHz. Run: noise, tt, on the extracted
+   shaper (commits 2fe482e and f57f648) and with --schematic, and dev copies with edited
+   netlists of an earlier run (commit baf8ee1).
+
+Floating resistor bodies in the extracted netlist
+   Seen: on the layout of commit 2fe482e the operating bench failed one point at ss_cold of those
+   that the benches start from (no leakage, VTHR 0.3 V, code 00000): gmin and source stepping
+   both failed, where the schematic converges at every such point. On the final layout (commit
+   f57f648) every such point converges at tt, ss_cold and ff_hot, but more of the points near the
+   baseline fail: 7 of 18 at tt and 14 at ss_cold, against 4 and 11 on the schematic, and none at
+   ff_hot. Cause of the failing point: the extraction gives each rhigh body a node of its own,
+   joined to the circuit only by its wiring capacitance (1.9 to 5.6 fF), and the sign-off ties
+   each such node to ground through 1e15 Ohm. In a dev copy of the failing deck the point converged (baseline 0.748 V)
+   once those three nodes were left out, or once the junction areas of the extracted devices were
+   left to the model, and failed with the nodes but without their 1e15 Ohm. Fix: open; the nodes
+   come from the extraction, not from a wire of the layout, and the margin is thin either way.
+   Run: operating at tt, ss_cold and ff_hot on the extracted shaper (commits 2fe482e and f57f648)
+   and with --schematic, and dev copies of run_04 at ss_cold.
+
+Slower start on the drawn shaper
+   Seen: the startup bench settles in 333 us at tt on the extracted shaper (358.6 us on the
+   layout of commit 2fe482e), against 225.9 us on the schematic of the same commit (limit
+   2,000 us). Cause: not traced; the holder's pA-level nodes now carry their wiring (VGL 59 fF,
+   SUM 17.5 fF, HM 20 fF). Fix: none needed for the row; the other corners were not run on the
+   layout. Run: startup, tt, commits 2fe482e and f57f648, on the extracted shaper and with
+   --schematic.

@@ -78,11 +78,16 @@ not signed off. The design notes name the dev runs behind every cause.
 
 The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
 csa gives 151 e-, the shaper with the comparator as its load 89 e- (14 e- of it below 100 kHz,
-where the holder acts), the bias lines 62 e- and the leakage 34 e-. The operating-point bench
+where the holder acts), the bias lines 62 e- and the leakage 34 e-. With the shaper drawn the
+ENC at tt is 182.6 e- against 193.1 e- on the schematic of the same commit: the shaper's share is
+83.8 e- (91.6 e-), of which 26.0 e- (13.9 e-) below 100 kHz, where the holder's nodes still couple
+into the summing node (design notes, Layout). The operating-point bench
 (`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
 point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
-commit 7827107, the circuits of run C3). The trimmed thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed
-at the 4,000 e- peak and the comparator needs overdrive and time to fire. The planted circuit fault
+commit 7827107, the circuits of run C3), and again with the shaper drawn (commit f57f648),
+where more of the points near the baseline fail than on the schematic (design notes). The trimmed
+thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed at the 4,000 e- peak
+and the comparator needs overdrive and time to fire. The planted circuit fault
 (`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
 caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
 7421faa) and C6 (commit bb40dec, `bash .ci/run`) gave every figure of this table again; C5 ended on
@@ -116,10 +121,10 @@ holds such a row open until every block in its bench is drawn.
 ## Setting up and running
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice with
-d_cosim and Icarus Verilog, xschem, Magic, KLayout's Python module, Python 3 with NumPy and
-pytest, and `signoff`, the project's sign-off tool. `make` builds the netlists and the GDS of every
-drawn core (`make layout`); `make pictures` draws their PNGs in `doc/`. Two commands serve a fresh
-machine:
+d_cosim and Icarus Verilog, xschem, Magic and KLayout's Python module (`$PYTHON_EXE`) for the
+layout, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. `make` builds
+the netlists and the GDS of every drawn core (`make layout`); `make pictures` draws their PNGs in
+`doc/`. Two commands serve a fresh machine:
 
 - `make demo` is the main job: it builds the netlists and the co-simulated logic, then runs the
   whole channel at the typical corner (power-on reset, trim by the logic, a noisy pulse train) and
@@ -144,5 +149,5 @@ prints. While designing, one bench runs at one corner with
 | `tests/` | tests of the measurements; `tests/faults/` holds the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossed/` | the configuration of the crossed corners, outside CI |
-| `layout/` | Magic scripts of the drawn cores and the script that draws their pictures |
+| `layout/` | Magic scripts of the drawn cores, the GDS fix-up of their rhigh resistors, the picture script |
 | `doc/` | design review table, design notes and layout pictures |
