@@ -58,6 +58,13 @@ def phase_margin_deg(fraction):
     return math.degrees(math.atan2(2 * damping, math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
 
 
+def wrapped_deg(margin):
+    """A margin read from a continuous phase, brought into -180..180 deg: cph may carry whole turns."""
+    if not math.isfinite(margin):
+        raise BenchError(f"phase margin {margin} is not a number")
+    return (margin + 180.0) % 360.0 - 180.0 if not -180.0 < margin <= 180.0 else margin
+
+
 def printed(log):
     """The deck's own figures, 'name = value'."""
     return {name: float(value) for name, value in re.findall(rf"^(\w+) = ({NUMBER})\s*$", log, re.M)}
@@ -75,6 +82,8 @@ def measure(root, cell):
     fraction = max(overshoot(wave["time"], wave["out"], start), 0.0)
     probe, crossover = probe_margin(runner, root, Path(os.environ["SIGNOFF_NETLIST"]).read_text(), cell)
 
+    figures["pm_deg"] = wrapped_deg(figures["pm_deg"])
+    probe = wrapped_deg(probe)
     if cell == "shaper":
         figures["pm_injection_deg"] = figures.pop("pm_deg")
         figures["pm_deg"] = probe

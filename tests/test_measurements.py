@@ -12,7 +12,7 @@ from goukev.runlog import BenchError, check_operating_point, records
 from goukev.settle import settle_time
 from goukev.operating import converged
 from goukev.probe import channel_with, probed_copy
-from goukev.stability import overshoot, phase_margin_deg, printed
+from goukev.stability import overshoot, phase_margin_deg, printed, wrapped_deg
 from goukev.threshold import bisect, threshold_from_trials
 from goukev.trimcheck import trim_errors
 from goukev.trim import predicted_threshold_e
@@ -404,3 +404,13 @@ def test_an_operating_point_is_converged_failed_or_an_error():
     assert not converged("Error: The operating point could not be simulated successfully.\n")
     with pytest.raises(BenchError):
         converged("Doing analysis\nsegmentation fault\n")
+
+
+def test_a_margin_with_a_whole_turn_is_brought_back():
+    assert wrapped_deg(-299.0) == pytest.approx(61.0)
+    assert wrapped_deg(421.0) == pytest.approx(61.0)
+    assert wrapped_deg(61.0) == 61.0
+    assert wrapped_deg(-20.0) == -20.0
+    assert wrapped_deg(200.0) == pytest.approx(-160.0)
+    with pytest.raises(BenchError):
+        wrapped_deg(float("nan"))
