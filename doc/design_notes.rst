@@ -146,6 +146,38 @@ Second csa pass, not taken
    counts as the first recorded attempt on ENC. Run: operating, noise, recovery,
    linearity, startup, three corners.
 
+Krummenacher shot noise over its own time constant
+   Seen: at tt the noise bench puts 101 e- of the ENC in the decade from 100 kHz to 1 MHz and 114 e-
+   in the decade from 10 to 100 MHz, and the csa's share (151 e-) stays put while the bias lines'
+   and the shaper's shares move. Cause: no differentiator in the chain is shorter than the csa's own
+   feedback. For small signals the Krummenacher pair acts as 2/g_m across Cf, about 0.2 us at 6 nA
+   a side, and each shot-noise current on IN (the injector, the pair's input device and the
+   leakage) integrates over that time. Each gives an ENC of about sqrt(n kT Cf)/q, 65 e- with
+   Cf = 20 fF, whatever Ikrum is, because g_m and the current scale together. Three such sources
+   give 110 to 115 e- before the input device's series noise (about 84 e-) and the fold source's
+   (59 e-), so the csa alone sits above the 140 e- row. Fix: none that keeps this csa. The
+   injector's shot noise goes only with a degeneration of R I well above 2 kT/q (38 MOhm, 14 mm of
+   rhigh at 0.5 um), a smaller Cf gives up the swing for 36,000 e-, and a short CR differentiator
+   in the shaper is another architecture. Run: noise, tt (run N1, the schematic circuits of commit c804cee with the bias
+   filter below), worked by hand.
+
+Bias lines filtered in the bias cell
+   Seen: 0.5 MOhm of rhigh (0.5u/184u) between the VBN and VBP references and their lines, into
+   the cells' local caps (a pole near 0.3 MHz), cut the bias lines' share from 62 to 24.7 e- and
+   the ENC from 189 to 180.8 e- at tt (run N1). With it the operating bench lost one point at
+   ff_hot (op_failures 1, none before) and found 15 of 18 points near the threshold missing at
+   ss_cold (12 before). Cause: not isolated; the resistors add two high-impedance nodes to a
+   channel whose operating point already depends on its starting guess. Fix: not taken; this is
+   the second recorded attempt on ENC. Run: noise, tt, and operating, tt / ss_cold / ff_hot, on
+   the schematic circuits of commit c804cee with the filter (runs N1, O1).
+
+Ikrum halved
+   Seen: with the VBK reference diode at 8u/10u (Ikrum about 6 nA) the noise bench's operating
+   point fell back to a transient one at tt (run N2). Cause: not isolated, as above; by the
+   analysis above the csa's share would not fall anyway. Fix: not taken; this is the third
+   recorded attempt on ENC, which stays pending with its best figure. Run: noise, tt, on the
+   circuits of run N1 with the smaller Ikrum (run N2).
+
 Injector follower: residual against reset settling
    Seen: at tt the follower's tail set both the residual after full scale and the settling after
    RST: 1.22 nA gave -211 e- and a 0.09 mV step, 0.45 nA -71 e- and -5 mV, 0.30 nA -37 e- and
