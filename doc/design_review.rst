@@ -136,9 +136,11 @@ schematic at the corner given; "dev" runs are decks outside the repository.
      - The search decides each bit from one look of about 0.2 us, so noise below 1 MHz frozen in
        a look moves the trim by about 1.6 LSB.
      - serious
-     - The channel bench now adds noise drawn from this corner's ``.noise`` spectrum over the
-       whole run, the trim included, with two seeds. The logic that counts hits over many looks
-       spread in time is not built yet and is on the pending list.
+     - The channel bench adds noise drawn from this corner's ``.noise`` spectrum over the whole
+       run, the trim included, with two seeds. The search decides each bit by the majority of 64
+       looks (8 in the channel bench), each taken after parking at 11111, so the comparator's
+       hysteresis cannot hold HIT from one look to the next. Both seeds trim to code 16 with no
+       error (run L2, design notes "Trim logic").
      - ``channel``; the logic bench when built
    * - DR13
      - Shaper OTA fold sources below the tail slew full-scale pulses.
