@@ -155,6 +155,57 @@ Injector follower: residual against reset settling
    Fix: open; the amplified, bounded-current filter of the plan is not built. Run: dev pulse and
    start decks.
 
+The entries below are attempts on the injector's move after full scale (recovery_reading). Their
+dev pulse deck is the schematic csa with the bias cell, 65 fF on OUT and a 36,000 e- pulse at
+50 ns, read at 3 us against the level before the pulse and converted with Cf. Its op deck finds
+the csa's operating point with RST low at 0 and 2 nA.
+
+Why the follower moves
+   Seen: with the follower, the residual at 3 us is -48.7 / -40.3 / -57.8 e- at 0 nA and
+   -53.1 / -39.0 / -62.5 e- at 2 nA (tt / ss_cold / ff_hot), with KG 160 to 263 uV low. KD dips
+   56 mV at tt and takes about 1.5 us to return. Cause: the follower is linear over that dip, so
+   KG moves by its gm over CK times the area of the dip. A slower follower or a larger CK trades the
+   same area against reset settling (above). Only an output that saturates within a few mV of
+   KD - KG bounds the move. Run: dev pulse and waveform decks, three corners.
+
+Bounded filter, behavioural output
+   Seen: a behavioural transconductor in place of the follower (plus or minus 5 pA, full at about
+   3 mV of KD - KG, which is a gain of 25 ahead of a 5 pA pair, 1.8 nS against the follower's 4 nS)
+   gave
+   -8.3 / -9.8 e- at tt (0 / 2 nA) and -9.3 / -11.2 e- at ff_hot, KG 28 to 38 uV low. With a
+   transistor amplifier ahead of it (NMOS pair 1u/4u, PMOS mirror 1u/10u, 1 nA tail of two
+   0.5u/40u units at VBK) the figures were -10.5 / -12.1 e- at tt and -8.3 / -4.8 e- at ss_cold, and
+   the op converged at tt and ss_cold. Cause: the saturated output moves KG by 5 pA times the
+   discharge time, about 10 uV on 0.5 pF. Fix: the output stage below. Run: dev pulse and op decks.
+
+Bounded filter on transistors: no operating point at ss_cold
+   Seen: the amplifier above drove an output pair (1u/2u, 1 nA from VBK) that steers its current
+   into a PMOS mirror (1u/1u to 0.15u/10u) sourcing into KG, against a PMOS sink (0.15u/5u) from KG
+   whose gate sits one PMOS diode (1u/1u at 0.24 nA) below KD, with CK's MINUS plate on KG. With RST
+   high the source at balance is 7.6 / 3.1 / 25.8 pA and the sink 9.6 / 4.4 / 26.6 pA
+   (tt / ss_cold / ff_hot). With RST low the op converged at tt and ff_hot (KG within 0.4 mV of KD)
+   but fell back to a transient op at ss_cold at 0 and 2 nA, and in the channel at tt as well.
+   None of these converged at ss_cold: a sink gate from a replica of MKD, the holder's currents
+   (0.25 uA amplifier, 16 nA pair from VBN, a 1:1000 mirror), CK of 2 pF with four times the
+   currents, a low-gain amplifier (0.3u/0.3u), one output device instead of a pair, the pair's
+   other device into its own diode, keep-alive sinks on HM and HO (which also upset the balance at
+   tt), more gmin and source steps, and
+   a 10 GOhm resistor from KG to KD (converged at 0 nA only). With behavioural parts in its place,
+   a behavioural pair current into the transistor mirror with a behavioural sink converged, while
+   the transistor pair (even on an ideal tail) or the transistor sink each made ss_cold fail.
+   Cause: not isolated. Both parts leave KG and HM fed only by saturated devices whose currents
+   vanish over part of Newton's path at 0 C. Fix: open, the circuit keeps the follower.
+   Run: dev op decks, three corners, and a dev channel op deck, tt and ss_cold.
+
+Follower tail from the Krummenacher pair
+   Seen: taking the follower's tail from a third pair device (0.15u/160u, gate at VREF_CSA, source
+   on TAIL, 0.8 nA), which turns off while OUT is high, converged at every corner with KG 0.003 to
+   0.40 mV from KD, but the residual grew to -143 / -163 / -516 e- (tt / ss_cold / ff_hot, 0 nA).
+   Cause: the device's gate adds to TAIL, which charges through MK2 at the pulse edge, so KD dips
+   200 mV within 50 ns. FT follows it down and its charge leaves KG through MF2 (KG 5 mV low at
+   100 ns), and FT floats while the tail is off. Fix: not taken. Run: dev pulse, waveform and op
+   decks.
+
 Shaper
 ------
 
