@@ -206,6 +206,59 @@ Follower tail from the Krummenacher pair
    100 ns), and FT floats while the tail is off. Fix: not taken. Run: dev pulse, waveform and op
    decks.
 
+Follower input held during a discharge
+   Seen: MF1's gate is fed from KD through a PMOS switch (0.3u/0.13u) onto a 0.4 pF hold cap. A
+   pair at OUT and VREF_CSA (1u/1u against 4 x 1u/1u, PMOS mirror 1u/1u, a 1u/10u tail at VBN)
+   opens the switch once OUT is about 47 mV above VREF_CSA, and an inverter whose pull-down is
+   starved by a 0.5u/40u device at VBK closes it again about 2 us after OUT has come back. A second
+   inverter drives a half-size dummy on the hold node. The follower itself is unchanged, and the
+   csa alone converges as before (dev op deck, three corners, 0 and 2 nA). With a 24 mV threshold
+   (2u against 1u) KG moved 7 uV or less, and the residual was -1.3 / +4.3 e- at tt,
+   +20.7 / +48.9 e- at ss_cold and -6.8 / -5.9 e- at ff_hot (0 / 2 nA). The recovery bench on the
+   schematic, with the dev netlist in place of the csa's, gave these reading errors:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - tt
+        - ss_cold
+        - ff_hot
+      * - 24 mV threshold
+        - 0.99 %
+        - 2.56 %
+        - 1.39 %
+      * - 47 mV threshold
+        - 1.10 %
+        - 1.89 %
+        - 1.45 %
+      * - 47 mV, dummy gated by the detector output, no second inverter
+        - 5.92 %
+        - 3.11 %
+        - 5.90 %
+      * - 47 mV, no dummy
+        - not run
+        - not run
+        - 5.89 %
+      * - 47 mV, second inverter of minimum length
+        - 2.03 %
+        - 1.44 %
+        - 2.90 %
+
+   With the 47 mV threshold recovery_residual was 0.39 / 0.37 / 0.33 % and startup 242 / 672 us
+   at tt / ss_cold, but the startup bench's operating point failed at ff_hot, and the operating
+   bench at ff_hot found every point far from the threshold but lost 11 of those near it (none
+   on the drawn csa). With the short second inverter the startup point at ff_hot converged
+   (92.9 us). ENC, stability, linearity, leakage and count were not run on any variant.
+   Cause: with KG held, two things are left. The Krummenacher pair's own return is slow at
+   ss_cold and 2 nA, where the discharge lasts about 1.4 us and OUT is still 0.36 mV (49 e-) high
+   at 3 us, over the +10 to +20 e- budget. The switch's charge on the hold node is held for the
+   whole hold, and the figures follow the dummy's drive by several percent.
+   Fix: not taken and not drawn. The 47 mV variant meets the row on the schematic with 0.1 % to
+   spare, and it costs 13 devices, a 0.4 pF MIM and convergence near the threshold at ff_hot.
+   Run: dev pulse, waveform and op decks; recovery, startup and operating with ``--schematic``
+   and the dev netlist in place of the csa's (commit a014f2a otherwise).
+
 Shaper
 ------
 
