@@ -245,17 +245,36 @@ Follower input held during a discharge
         - 1.44 %
         - 2.90 %
 
-   With the 47 mV threshold recovery_residual was 0.39 / 0.37 / 0.33 % and startup 242 / 672 us
-   at tt / ss_cold, but the startup bench's operating point failed at ff_hot, and the operating
-   bench at ff_hot found every point far from the threshold but lost 11 of those near it (none
-   on the drawn csa). With the short second inverter the startup point at ff_hot converged
-   (92.9 us). ENC, stability, linearity, leakage and count were not run on any variant.
+   The 47 mV variant gave the other rows below on the schematic. Its operating points are the
+   weak part: the bench found no point at VTHR 0.3 V, code 10000, at ss_cold (0 and 1 nA), the
+   startup bench's point failed at ff_hot, and the points near the threshold failed at 12 / 12 /
+   11 of 18 (tt / ss_cold / ff_hot). With the short second inverter the startup point at ff_hot
+   converged (92.9 us), but that variant misses the row at tt and ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row (bench)
+        - 47 mV variant
+      * - recovery_residual (recovery)
+        - 0.39 / 0.37 / 0.33 %
+      * - startup (startup)
+        - 242 / 672 us, no operating point at ff_hot
+      * - op_failures (operating)
+        - 0 / 2 / 0
+      * - csa_pm (stability_csa), tt
+        - 79.9 deg
+      * - enc (noise), tt
+        - 184.2 e-, csa share 147.2 e-
+      * - leakage_shift, inl, count (tt)
+        - 0 e-, 0.076 %, 0
+
    Cause: with KG held, two things are left. The Krummenacher pair's own return is slow at
    ss_cold and 2 nA, where the discharge lasts about 1.4 us and OUT is still 0.36 mV (49 e-) high
    at 3 us, over the +10 to +20 e- budget. The switch's charge on the hold node is held for the
    whole hold, and the figures follow the dummy's drive by several percent.
    Fix: not taken and not drawn. The 47 mV variant meets the row on the schematic with 0.1 % to
-   spare, and it costs 13 devices, a 0.4 pF MIM and convergence near the threshold at ff_hot.
+   spare, and it costs 13 devices, a 0.4 pF MIM and operating points at ss_cold and ff_hot.
    Run: dev pulse, waveform and op decks; recovery, startup and operating with ``--schematic``
    and the dev netlist in place of the csa's (commit a014f2a otherwise).
 
