@@ -171,8 +171,8 @@ Why the follower moves
 Bounded filter, behavioural output
    Seen: a behavioural transconductor in place of the follower (plus or minus 5 pA, full at about
    3 mV of KD - KG, which is a gain of 25 ahead of a 5 pA pair, 1.8 nS against the follower's
-   4 nS) gave -8.3 / -9.8 e- at tt (0 / 2 nA) and -9.3 / -11.2 e- at ff_hot, KG 28 to 38 uV low. With a
-   transistor amplifier ahead of it (NMOS pair 1u/4u, PMOS mirror 1u/10u, 1 nA tail of two
+   4 nS) gave -8.3 / -9.8 e- at tt (0 / 2 nA) and -9.3 / -11.2 e- at ff_hot, KG 28 to 38 uV low.
+   With a transistor amplifier ahead of it (NMOS pair 1u/4u, PMOS mirror 1u/10u, 1 nA tail of two
    0.5u/40u units at VBK) the figures were -10.5 / -12.1 e- at tt and -8.3 / -4.8 e- at ss_cold, and
    the op converged at tt and ss_cold. Cause: the saturated output moves KG by 5 pA times the
    discharge time, about 10 uV on 0.5 pF. Fix: the output stage below. Run: dev pulse and op decks.
@@ -189,8 +189,9 @@ Bounded filter on transistors: no operating point at ss_cold
    currents, a low-gain amplifier (0.3u/0.3u), one output device instead of a pair, the pair's
    other device into its own diode, keep-alive sinks on HM and HO (which also upset the balance at
    tt), more gmin and source steps, and a 10 GOhm resistor from KG to KD (converged at 0 nA only).
-   A DC sweep of VDD from 0.2 V, or of RST from high to low, reaches the RST-low point at ss_cold
-   and 2 nA without trouble, so the point exists. With behavioural parts in its place,
+   With the transistor pair on an ideal tail and a behavioural sink, a DC sweep of VDD from 0.2 V,
+   or of RST from high to low, reaches the RST-low point at ss_cold and 2 nA without trouble, so
+   the point exists. With behavioural parts in its place,
    a behavioural pair current into the transistor mirror with a behavioural sink converged, while
    the transistor pair (even on an ideal tail) or the transistor sink each made ss_cold fail.
    Cause: not isolated. Both parts leave KG and HM fed only by saturated devices whose currents
