@@ -99,24 +99,31 @@ Sweeps outside CI: `make crossed` runs each block's shortest bench once at the c
 
 ## Layout
 
-The csa core is drawn by `layout/csa.tcl`, a Magic script that places the kit's own device
-generators and paints its wires: one row of devices under a channel of Metal3 tracks, with the MIM
-caps above. Devices of 10 um and longer are turned so that the row stays 190 um long. IN runs on a
-track between two VSS tracks, and no VDD wire crosses or runs beside it; its riser at MKI crosses
-that device's NWell. Cf is a 4 x 4 array of units, the four active ones in the centre, ringed by
-shorted dummies. The layout is clean in the kit's KLayout DRC deck and matches the schematic in LVS
-(run on commit cbcc02b). Extraction adds 1.7 fF between IN and OUT, about 8 % of Cf, from the top
-plates' fringe to the bottom plates' rims, so the channel's full scale at tt falls from 408 to 371
-mV (linearity bench with and without `--schematic`, commit cbcc02b; design notes). With the
-extracted csa the operating bench finds every point that the benches start from at tt, ss_cold and
-ff_hot; of the points with VTHR just under or above the baseline, 3, 12 and 0 fail, where the
-comparator has two states (12 at ss_cold on the schematic too).
+The csa and shaper cores are drawn by Magic scripts (`layout/csa.tcl`, `layout/shaper.tcl`) that
+place the kit's own device and MIM generators and paint their wires and vias; `layout/fixup.py`
+adds the two layers that Magic leaves out of rhigh resistors. Both are first cuts, a row of devices
+under routing channels with the MIM arrays beside them, clean in the kit's KLayout DRC deck and
+matched by netgen. Every goukev row runs with both cores on their C-only extraction.
+
+| Core | Area | Matching | Sensitive nets |
+|---|---|---|---|
+| csa | 16,354 um2 | Cf: four units in the centre of a 4 x 4 array, ringed by shorted dummies; the Krummenacher pair as one two-finger device with split gates and end dummies; the follower pair side by side with end dummies | IN on a track between two VSS tracks, no VDD beside it |
+| shaper | 32,773 um2 | Cin and Cfsh: ten units in one common-centroid array with 18 shorted dummies; the input pair interdigitated A B B A | SUM on its own Metal4 drop between VSS tracks, holder trunks 12 um away; IN on TopMetal1 over a grounded strip |
+
+Extraction adds 1.7 fF between IN and OUT of the csa, about 8 % of Cf, from the MIM top plates'
+fringe, so the channel's gain falls by about 9 %, and 12 fF of wiring on IN raises the csa's noise
+share. The two cores together take about 49,000 um2, five times the 100 um pixel that the wire
+estimates assumed; they are not compacted yet.
 
 ![csa layout](doc/csa_layout.png)
 
-`signoff run signoff/csa.toml` ends SIGNOFF FAIL on one item only: its row, csa_pm, is met at
-every corner, but its bench simulates the other four blocks on their schematics, and `signoff`
-holds such a row open until every block in its bench is drawn.
+![shaper layout](doc/shaper_layout.png)
+
+`signoff run signoff/csa.toml` and `signoff/shaper.toml` check DRC, LVS and extraction and the
+cell's loop margin on its extracted layout. Each ends SIGNOFF FAIL on its row alone: the margin is
+met at every corner, but the bench runs the cell inside the channel, and the sign-off holds a drawn
+block's row open while the other blocks in its bench are schematics (both rows are on the pending
+list).
 
 ## Setting up and running
 
