@@ -15,7 +15,7 @@ C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBP}
 C {ipin.sym} -400 -440 0 0 {name=p9 lab=VBN}
 T {Continuous-time comparator: NMOS weak-inversion preamp with PMOS diode loads and a cross-coupled pair at 0.2 of their width, NMOS second stage, level restorer, inverters.} -400 -800 0 0 0.3 0.3 {}
 T {HIT is high while IN is below VTHR; TRIMP/TRIMN sink the trim DAC currents from the preamp outputs.} -400 -770 0 0 0.3 0.3 {}
-T {About 2.0 / 2.4 / 2.9 uA (ss_cold / tt / ff_hot, HIT high) at 1.08-1.32 V, 0-70 C, with VTHR from 0.32 V to 0.80 V; hysteresis 5-7.5 mV, delay at 5 mV overdrive below 20 ns.} -400 -740 0 0 0.3 0.3 {}
+T {About 3.3 / 3.7 / 4.2 uA (ss_cold / tt / ff_hot, HIT high) at 1.08-1.32 V, 0-70 C, with VTHR from 0.32 V to 0.80 V; hysteresis 5-7.5 mV, delay at 5 mV overdrive below 20 ns.} -400 -740 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.75u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input, 0.5 uA, weak inversion; W/L 10.7 keeps V_GS near 0.26 V at ss_cold, so the tail stays near saturation with VTHR at 0.32 V; 6 um2 for sigma(dVth) 2.3 mV and about 11 fF at IN} 60 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=TRIMP}
@@ -34,55 +34,55 @@ C {lab_pin.sym} 740 -30 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {diode load, about 0.45 uA at balance; 1.25 um2 for matching, its gate is most of the preamp output load} 1140 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=M3 l=0.6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, about 0.45 uA at balance; its offset reaches IN at gm3/gm1, about 0.7, so 1.8 um2; its gate is most of the preamp output load} 1140 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M4 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=M4 l=0.6u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {diode load, matched to M3} 1500 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3X l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3X l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cross-coupled load at 0.2 of the diode: preamp gain about 2.5 at a low output time constant; a larger ratio raised the gain but lifted the off side to VDD and put a Miller peak of 60-80 fF at IN} 1860 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=M4X l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 0 0 0 {name=M4X l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {cross-coupled load, matched to M3X} 2220 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 -30 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 0 0 0 {name=l26 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 2180 30 0 1 {name=l27 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 2180 0 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M5 l=0.8u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage pair, 0.5 uA each; small, since its drain-gate overlap sees the whole OUT2 swing (Miller) and set most of the delay at 3u/1u} 2580 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M5 l=1.6u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage pair, 1 uA each; the preamp gain of about 1.7 passes 0.6 of its offset to IN, so 2.6 um2. Its drain-gate overlap sees the whole OUT2 swing (Miller): 3u/1u at 0.5 uA set most of the delay} 2580 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 -30 0 1 {name=l29 sig_type=std_logic lab=OUT2}
 C {lab_pin.sym} 2500 0 0 0 {name=l30 sig_type=std_logic lab=TRIMP}
 C {lab_pin.sym} 2540 30 0 1 {name=l31 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M6 l=0.8u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M6 l=1.6u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second stage pair, matched to M5} 60 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=NP}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=TRIMN}
 C {lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {second stage tail 1 uA from VBN, sets the OUT2 slew} 420 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage tail about 2 uA, two VBN units wide; sets the OUT2 slew of the larger pair} 420 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 230 0 1 {name=l37 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 340 260 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 380 290 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M7 l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode, small for the OUT2 load} 780 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M7 l=0.9u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror diode, 0.81 um2: its offset reaches IN at about 0.4; larger slowed the mirror pole} 780 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 230 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 740 290 0 1 {name=l43 sig_type=std_logic lab=NP}
 C {lab_pin.sym} 740 260 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=M8 l=0.6u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=M8 l=0.9u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirror output} 1140 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 230 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 260 0 0 {name=l46 sig_type=std_logic lab=NP}

@@ -179,28 +179,28 @@ C {sg13g2_pr/cap_cpara.sym} 480 960 0 0 {name=CW2 model=cparasitic C=3f spicepre
 C {lab_pin.sym} 480 930 0 1 {name=l109 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 480 990 0 1 {name=l110 sig_type=std_logic lab=VSS}
 T {wire estimate, output} 520 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=CL model=cap_cmim w=3.16u l=3.16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 960 0 0 {name=CL model=cap_cmim w=1.15u l=1.15u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 930 0 1 {name=l111 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 720 990 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {load 15 fF: with the comparator and wire it sets the noise bandwidth, kT/C at the output} 760 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MHA1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {load 2 fF, the smallest MIM: with the holder amplifier's gate (about 18 fF at 10 MHz), the comparator and the wire it sets the noise bandwidth, kT/C at the output} 760 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 960 0 0 {name=MHA1 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 930 0 1 {name=l113 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 940 960 0 0 {name=l114 sig_type=std_logic lab=VREF_SH}
 C {lab_pin.sym} 980 990 0 1 {name=l115 sig_type=std_logic lab=HT}
 C {lab_pin.sym} 980 960 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {holder amplifier, 0.1 uA, gain about 100; the 0.5u input keeps the load on OUT small} 1000 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MHA2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holder amplifier, 0.1 uA, gain about 30; its offset is the baseline's own, so 12 um2 a side (sigma 1.6 mV). The gate on OUT replaces most of CL} 1000 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=MHA2 l=4u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l117 sig_type=std_logic lab=HO}
 C {lab_pin.sym} 1180 960 0 0 {name=l118 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1220 990 0 1 {name=l119 sig_type=std_logic lab=HT}
 C {lab_pin.sym} 1220 960 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=MHL1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {amplifier mirror, 1u/4u PMOS at 50 nA a side: long L for the gain of about 100} 1480 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 960 0 0 {name=MHL1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {amplifier mirror, 1u/8u PMOS at 50 nA a side: long L for gain, and a low gm so its offset counts at about 0.4 of its own} 1480 890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 930 0 1 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 960 0 0 {name=l122 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1460 990 0 1 {name=l123 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1460 960 0 1 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 960 0 0 {name=MHL2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 960 0 0 {name=MHL2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 930 0 1 {name=l125 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 960 0 0 {name=l126 sig_type=std_logic lab=HD}
 C {lab_pin.sym} 1700 990 0 1 {name=l127 sig_type=std_logic lab=HO}
