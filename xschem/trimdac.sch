@@ -14,8 +14,8 @@ C {ipin.sym} -400 -480 0 0 {name=p7 lab=T0}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBD}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=IOUTP}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=IOUTN}
-T {5-bit binary trim DAC: 32 NMOS units of about 4 nA from VBD, steered by bit to IOUTP or IOUTN.} -400 -800 0 0 0.3 0.3 {}
-T {IOUTP - IOUTN = (2 code - 32) units, I_LSB = 2 units per code step against the comparator's 1 uA tail, about 0.72 mV; 0.14 uA in all.} -400 -770 0 0 0.3 0.3 {}
+T {5-bit binary trim DAC: 32 NMOS units of about 8 nA from VBD, steered by bit to IOUTP or IOUTN.} -400 -800 0 0 0.3 0.3 {}
+T {IOUTP - IOUTN = (2 code - 32) units, I_LSB = 2 units per code step against the comparator's 1 uA tail, about 1.0 mV near the baseline; 0.26 uA in all. The search parks at 11111 to drop HIT, so the range above the nominal code is 15 steps less the hysteresis.} -400 -770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {T4 inverter, no static current} 60 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -40,97 +40,97 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l13 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=T4_B}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MU4_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 4: 16 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MU4_0 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4: 16 units of 8 nA, separate instances; W=0.3u L=51u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MU4_1 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MU4_1 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 1860 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MU4_2 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MU4_2 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 2220 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 -30 0 1 {name=l25 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 2140 0 0 0 {name=l26 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2180 30 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MU4_3 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MU4_3 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 2580 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 -30 0 1 {name=l29 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 2500 0 0 0 {name=l30 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2540 30 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MU4_4 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MU4_4 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 60 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 1 {name=l33 sig_type=std_logic lab=D4}
 C {lab_pin.sym} -20 260 0 0 {name=l34 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 20 290 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=MU4_5 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 260 0 0 {name=MU4_5 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 420 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 230 0 1 {name=l37 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 340 260 0 0 {name=l38 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 380 290 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 260 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MU4_6 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MU4_6 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 780 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 230 0 1 {name=l41 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 700 260 0 0 {name=l42 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 740 290 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 260 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=MU4_7 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=MU4_7 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 1140 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 230 0 1 {name=l45 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1060 260 0 0 {name=l46 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1100 290 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 260 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MU4_8 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MU4_8 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 1500 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 230 0 1 {name=l49 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1420 260 0 0 {name=l50 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 290 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 260 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=MU4_9 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=MU4_9 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 1860 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 230 0 1 {name=l53 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1780 260 0 0 {name=l54 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1820 290 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 260 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 260 0 0 {name=MU4_10 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 260 0 0 {name=MU4_10 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 2220 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 230 0 1 {name=l57 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 2140 260 0 0 {name=l58 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2180 290 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 260 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 260 0 0 {name=MU4_11 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 260 0 0 {name=MU4_11 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 2580 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 230 0 1 {name=l61 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 2500 260 0 0 {name=l62 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2540 290 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2540 260 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MU4_12 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MU4_12 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 60 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 490 0 1 {name=l65 sig_type=std_logic lab=D4}
 C {lab_pin.sym} -20 520 0 0 {name=l66 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 20 550 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=MU4_13 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=MU4_13 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 420 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 490 0 1 {name=l69 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 340 520 0 0 {name=l70 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 380 550 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 520 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MU4_14 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MU4_14 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 780 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 490 0 1 {name=l73 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 700 520 0 0 {name=l74 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 740 550 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 520 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=MU4_15 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=MU4_15 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 4 unit} 1140 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 490 0 1 {name=l77 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1060 520 0 0 {name=l78 sig_type=std_logic lab=VBD}
@@ -160,49 +160,49 @@ C {lab_pin.sym} 2540 490 0 1 {name=l93 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 2500 520 0 0 {name=l94 sig_type=std_logic lab=T3_B}
 C {lab_pin.sym} 2540 550 0 1 {name=l95 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2540 520 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MU3_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3: 8 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 60 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MU3_0 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3: 8 units of 8 nA, separate instances; W=0.3u L=51u, long like the first cut's 46u so it tracks the VBD diode over corners} 60 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=D3}
 C {lab_pin.sym} -20 780 0 0 {name=l98 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 20 810 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 780 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=MU3_1 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=MU3_1 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 420 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 750 0 1 {name=l101 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 340 780 0 0 {name=l102 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 380 810 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 780 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MU3_2 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MU3_2 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 780 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 750 0 1 {name=l105 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 700 780 0 0 {name=l106 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 740 810 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 780 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=MU3_3 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 780 0 0 {name=MU3_3 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 1140 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 750 0 1 {name=l109 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1060 780 0 0 {name=l110 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1100 810 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1100 780 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MU3_4 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MU3_4 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 1500 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 750 0 1 {name=l113 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1420 780 0 0 {name=l114 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 810 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 780 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MU3_5 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MU3_5 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 1860 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 750 0 1 {name=l117 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1780 780 0 0 {name=l118 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1820 810 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 780 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 780 0 0 {name=MU3_6 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 780 0 0 {name=MU3_6 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 2220 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 750 0 1 {name=l121 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2140 780 0 0 {name=l122 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2180 810 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 780 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 780 0 0 {name=MU3_7 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 780 0 0 {name=MU3_7 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 3 unit} 2580 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 750 0 1 {name=l125 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2500 780 0 0 {name=l126 sig_type=std_logic lab=VBD}
@@ -232,25 +232,25 @@ C {lab_pin.sym} 1100 1010 0 1 {name=l141 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 1060 1040 0 0 {name=l142 sig_type=std_logic lab=T2_B}
 C {lab_pin.sym} 1100 1070 0 1 {name=l143 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1100 1040 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=MU2_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2: 4 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=MU2_0 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2: 4 units of 8 nA, separate instances; W=0.3u L=51u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 1010 0 1 {name=l145 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1420 1040 0 0 {name=l146 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 1070 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 1040 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1040 0 0 {name=MU2_1 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1040 0 0 {name=MU2_1 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 2 unit} 1860 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1010 0 1 {name=l149 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1780 1040 0 0 {name=l150 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1820 1070 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1040 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1040 0 0 {name=MU2_2 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1040 0 0 {name=MU2_2 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 2 unit} 2220 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 1010 0 1 {name=l153 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2140 1040 0 0 {name=l154 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 2180 1070 0 1 {name=l155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 1040 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1040 0 0 {name=MU2_3 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1040 0 0 {name=MU2_3 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 2 unit} 2580 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2540 1010 0 1 {name=l157 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2500 1040 0 0 {name=l158 sig_type=std_logic lab=VBD}
@@ -280,13 +280,13 @@ C {lab_pin.sym} 1100 1270 0 1 {name=l173 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 1060 1300 0 0 {name=l174 sig_type=std_logic lab=T1_B}
 C {lab_pin.sym} 1100 1330 0 1 {name=l175 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1100 1300 0 1 {name=l176 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MU1_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 1: 2 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MU1_0 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1: 2 units of 8 nA, separate instances; W=0.3u L=51u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 1270 0 1 {name=l177 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1420 1300 0 0 {name=l178 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 1330 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 1300 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MU1_1 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1300 0 0 {name=MU1_1 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {bit 1 unit} 1860 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 1270 0 1 {name=l181 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1780 1300 0 0 {name=l182 sig_type=std_logic lab=VBD}
@@ -316,13 +316,13 @@ C {lab_pin.sym} 380 1530 0 1 {name=l197 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 340 1560 0 0 {name=l198 sig_type=std_logic lab=T0_B}
 C {lab_pin.sym} 380 1590 0 1 {name=l199 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 380 1560 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=MU0_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 0: 1 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 780 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=MU0_0 l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0: 1 units of 8 nA, separate instances; W=0.3u L=51u, long like the first cut's 46u so it tracks the VBD diode over corners} 780 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1530 0 1 {name=l201 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 700 1560 0 0 {name=l202 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 740 1590 0 1 {name=l203 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 1560 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MU_HALF l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MU_HALF l=51u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one unit always on IOUTN, so code 10000 gives zero difference} 1140 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 1530 0 1 {name=l205 sig_type=std_logic lab=IOUTN}
 C {lab_pin.sym} 1060 1560 0 0 {name=l206 sig_type=std_logic lab=VBD}
