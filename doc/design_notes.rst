@@ -40,6 +40,16 @@ Channel operating point at ss_cold
    failures remain, and gmin continuation jumps in the csa and shaper nodes. Fix: open, on the
    pending list through the rows whose runs it stops. Run: dev op sweep of the channel.
 
+Mismatch draws follow the instances that have them
+   Seen: with mismatch switched off (mm_ok=0) on every comparator device but one pair, each pair
+   gave the same sequence of offsets over seeds 1 to 12, scaled by its own weight. Cause: ngspice
+   draws for an instance only where mm_ok is 1, so the first instance left with mismatch takes the
+   first draw whatever its name. Fix: shares of an offset are taken from each device's
+   sensitivity to a gate source times the kit's delvto sigma (3.9 mV um for NMOS, 2.2 mV um for
+   PMOS, over the root of W L), which came within 4 % of the 30-seed figure. A change of W and L
+   alone keeps every seed's draws, so the trim bench's samples compare one to one across it.
+   Run: dev mismatch and sensitivity decks of the comparator, tt.
+
 Bias
 ----
 
@@ -267,6 +277,26 @@ Shaper gain, speed and step response
    linearity bench meets its row (0.14 / 0.08 / 0.64 %). Run: stability_shaper, linearity, dev
    DC and step decks.
 
+Holder amplifier offset (review H4)
+   Seen: with the shaper and the bias cell under mismatch, OUT sat at VREF_SH with sigma 5.82 mV
+   over 20 seeds at tt. The amplifier pair MHA1/MHA2 (0.5u/2u) alone accounts for 5.5 mV, and
+   its offset is the baseline's own, so it moves every threshold. Fix: MHA1/MHA2 3u/4u (12 um2,
+   1.6 mV for the pair) and the mirror MHL1/MHL2 1u/8u, whose lower gm counts its offset at about
+   0.4: sigma 1.70 mV over the same seeds. The nominal offset is -2.4 / -2.5 / -3.5 mV
+   (tt / ss_cold / ff_hot, -2.2 / -2.0 / -3.4 mV before) and every operating point converged. The
+   larger gate adds about 18 fF to OUT at 10 MHz (a copy of the amplifier: 2.3 fF before, 19.8 fF
+   now, 44 fF at 1 MHz through its own gain), so CL went from 15 fF to the smallest MIM
+   (1.15 um square, 2 fF) to keep the load on OUT. Run: dev baseline and gate decks; linearity,
+   stability_shaper and count at tt on commit 62fb4d3 (figures under "Third comparator pass").
+
+Unequal pair areas, not taken
+   Seen: a larger device on the fixed side of each pair (VREF_SH in the holder, VTHR in the
+   comparator) at the same W/L would cut the offset without more gate on OUT. Cause: at equal
+   W/L the sg13_lv NMOS V_GS moves with size. At 50 nA a 1u/4u device sits 13.5 / 24.2 / 3.0 mV
+   below 0.5u/2u (tt / ss_cold / ff_hot) and 4u/16u 51 / 74 / 28 mV below; at 0.5 uA 16u/1.5u
+   sits 37 to 47 mV below 8u/0.75u. Fix: none; both pairs stay matched, and the gate area on OUT
+   is shared between them. Run: dev V_GS deck, three corners.
+
 Comparator and trim DAC
 -----------------------
 
@@ -344,6 +374,62 @@ Second comparator pass, not taken
    the preamp's gain (gain 3 to 10 gave 19 to 42 ns at tt); the second stage's offset over the
    preamp gain still dominates (2.3 mV). Fix: the channel keeps the first pass; the offset stays
    open. Run: dev mismatch and delay decks; operating, linearity, channel.
+
+Third comparator pass: the stages after the preamp
+   Seen: sigma(Vos) 5.53 mV over 30 seeds at tt, VTHR 0.70 V (4.51 mV over the first 10, the
+   4.56 mV above). By each device's sensitivity the input pair gives 2.25 mV, the diode loads
+   2.0 mV (they count at gm3/gm1, about 0.7), the cross-coupled loads 1.0 mV, the second stage
+   4.2 mV and its mirror 2.2 mV, 5.74 mV in all. Cause: the preamp's gain is about 1.6, not 2.5,
+   so the second stage counts at 0.6 of its own offset. Fix: second stage 1.6u/1.6u on a 2 uA
+   tail (M9 2u/1u), mirror 0.9u/0.9u, diode loads 3u/0.6u and cross-coupled loads 0.6u/0.6u
+   (ratio still 0.2): 3.85 mV by sensitivity (pair 2.25, loads 1.68, cross-coupled 0.85, second
+   stage 2.10, mirror 1.35 mV). With IN stepped from VTHR + 20 mV to VTHR - 5 mV and 10 fF on HIT,
+   HIT rises in 13.5 to 18.9 ns over the three corners and VTHR 0.32 to 0.75 V (15.3 to 19.0 ns
+   before, worst at ss_cold and 0.32 V); IN is 14.8 to 15.5 fF at 10 MHz, hysteresis and step are
+   unchanged, and the comparator draws about 1.3 uA more. Run: dev mismatch, sensitivity and delay
+   decks, three corners; trim at tt (below).
+
+Cross-coupled ratio for preamp gain, not taken
+   Seen: cross-coupled loads at 0.4 of the diode (1u/0.5u) cut sigma(Vos) to 4.49 mV but raised
+   the delay at ss_cold, VTHR 0.32 V from 19.0 to 21.5 ns; with the larger second stage and a
+   1.2u/1.2u mirror 3.48 mV and 24.1 ns; with 2u/1u cross-coupled devices 3.30 mV and 31.9 ns.
+   Cause: the preamp starts further from balance and its outputs carry more gate. Fix: none, the
+   ratio stays 0.2. Run: dev sensitivity and delay decks.
+
+Second stage at 3 uA, not taken
+   Seen: a 2u/2u second stage on a 3 uA tail gave 4.09 mV and 16.6 ns, but on a slow ramp
+   (3 mV/us) at tt HIT rose, fell and rose again within 4 ns. Larger loads (3.5u/0.7u) on the
+   2 uA tail did the same at 18.4 ns, and the 0.9u mirror without the larger loads lost the
+   operating point of the comparator deck at ss_cold, VTHR 0.32 V. Cause: on a slow ramp the level
+   restorer's output lingers at the inverter's trip while OUT2 drifts, and the hysteresis acts
+   only once HIT is high. Fix: none for these. The third pass shows the same double edge on the
+   slow ramp at tt with VTHR 0.32 and 0.50 V (not at 0.70 or 0.75 V, nor at ss_cold or ff_hot);
+   it stays open with the double transition above. Run: dev ramp decks.
+
+Trim range above the nominal code
+   Seen: with the third pass, trim sample 1 ended at 11111, although its own rising trip points at
+   codes 10000 and 11111 (0.7394 and 0.7477 V) bracket the search VTHR (0.7448 V); near the
+   baseline the step was 0.56 mV, not 0.72 mV. Cause: the search parks at 11111 so that HIT falls
+   before each trial, but HIT falls only a hysteresis (about 4.4 mV) below the rising trip point.
+   Above the nominal code the range is therefore 15 steps less the hysteresis, about 4 mV, where
+   a sigma near 4 mV needs about 10 mV; this bears on run C3's samples that ended at 11111 as
+   well. Fix: trim DAC units 0.3u/51u at twice the current. In sample 1 the step is then 0.99 mV
+   up and 1.05 mV down, 11111 trips 14.9 mV above 10000, and the range above the nominal code is
+   about 10.5 mV. The plan's 0.72 mV step does not hold with this search and hysteresis, so the
+   trim step is now about 1.0 mV (83 e-). Run: trim, tt (commit 62fb4d3, stopped after 4
+   samples), dev ramps of sample 1; trim, tt, 30 samples asked on commit e7185f5, stopped after
+   sample 26 for time: every search of samples 1 to 25 ended inside the range (codes 6 to 22),
+   the untrimmed sigma is 432 e- over 23 samples (703 e- over 28 in run C3) and the trimmed sigma
+   30.1 e- over 22 (26.0 e- over 21), while samples 14, 20 and 26 stopped on their operating point
+   (below).
+
+Trim samples whose operating point falls back
+   Seen: in the trim run on commit e7185f5 the operating point of samples 14 and 26 fell back to a
+   transient one (sample 14 landed with OUT at 0.18 V) and that of sample 20 failed in the search
+   deck, against 2 of 30 samples in run C3. The same decks with run C3's sizes converged for
+   samples 14 and 26, and so did sample 14 with only the new holder or only the new comparator and
+   DAC. Cause: not isolated, as in "Channel operating point at ss_cold"; the outcome follows the
+   whole netlist, not one block. Fix: open. Run: trim, tt; dev reruns of the samples' own decks.
 
 Crossed corners
 ---------------

@@ -257,7 +257,9 @@ after full scale (+0.05 to +0.11 mV at 3 us), headroom at 1.08 V, the holder loo
      - The holder's amplifier pair (0.5/2 um) sets the baseline with sigma 4.8 mV over 30 seeds
        at tt, above the 3.6 mV budget for the shaper and comparator together.
      - serious
-     - Open: amplifier devices of 4/4 um or more, drawn common-centroid.
+     - Mended on the schematic: amplifier pair 3u/4u and mirror 1u/8u, sigma 1.70 mV over 20 seeds
+       at tt (dev deck), with CL cut to 2 fF to keep the load on OUT. The pair is to be drawn
+       common-centroid.
      - ``trim`` (untrimmed dispersion, trim range)
    * - H5
      - The current is bounded on one side only: a pulse of the other sign leaves -0.60 mV at tt
