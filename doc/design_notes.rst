@@ -286,8 +286,10 @@ Holder amplifier offset (review H4)
    (tt / ss_cold / ff_hot, -2.2 / -2.0 / -3.4 mV before) and every operating point converged. The
    larger gate adds about 18 fF to OUT at 10 MHz (a copy of the amplifier: 2.3 fF before, 19.8 fF
    now, 44 fF at 1 MHz through its own gain), so CL went from 15 fF to the smallest MIM
-   (1.15 um square, 2 fF) to keep the load on OUT. Run: dev baseline and gate decks; linearity,
-   stability_shaper and count at tt on commit 62fb4d3 (figures under "Third comparator pass").
+   (1.15 um square, 2 fF) to keep the load on OUT. On commit 62fb4d3 at tt the shaper's margin is
+   60.9 deg by the probe (57.2 deg in run C3), 56.9 deg by the step and 68.7 deg by injection, INL
+   0.22 % (0.14 %) and the count bench makes no error. Run: dev baseline and gate decks;
+   stability_shaper, linearity and count, tt.
 
 Unequal pair areas, not taken
    Seen: a larger device on the fixed side of each pair (VREF_SH in the holder, VTHR in the
@@ -430,6 +432,15 @@ Trim samples whose operating point falls back
    samples 14 and 26, and so did sample 14 with only the new holder or only the new comparator and
    DAC. Cause: not isolated, as in "Channel operating point at ss_cold"; the outcome follows the
    whole netlist, not one block. Fix: open. Run: trim, tt; dev reruns of the samples' own decks.
+
+Startup operating point with the doubled trim step
+   Seen: on commit e7185f5 the startup bench at tt stopped on its operating point ("timestep too
+   small" in the transient fallback). The same deck's operating point converged with the holder,
+   the comparator or only the trim DAC of commit 62fb4d3. The operating bench on e7185f5 finds
+   0 / 0 / 1 of 18 far points failing (tt / ss_cold / ff_hot; the one at ff_hot is 2 nA, VTHR
+   0.3 V, code 00000) and 1 / 15 / 0 of 18 near the baseline, against 0 / 0 / 0 and 1 / 12 / 0 for
+   run C3's circuits. Cause: not isolated, as above. Fix: open. Run: startup, operating, tt,
+   ss_cold and ff_hot; dev operating points of the startup deck.
 
 Crossed corners
 ---------------
