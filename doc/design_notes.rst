@@ -436,7 +436,9 @@ Trim samples whose operating point falls back
 Startup operating point with the doubled trim step
    Seen: on commit e7185f5 the startup bench at tt stopped on its operating point ("timestep too
    small" in the transient fallback). The same deck's operating point converged with the holder,
-   the comparator or only the trim DAC of commit 62fb4d3. The operating bench on e7185f5 finds
+   the comparator or only the trim DAC of commit 62fb4d3, and with 62fb4d3's netlists the bench
+   settles in 241 us (239 us in run C3), so the larger holder amplifier keeps its speed. The
+   operating bench on e7185f5 finds
    0 / 0 / 1 of 18 far points failing (tt / ss_cold / ff_hot; the one at ff_hot is 2 nA, VTHR
    0.3 V, code 00000) and 1 / 15 / 0 of 18 near the baseline, against 0 / 0 / 0 and 1 / 12 / 0 for
    run C3's circuits. Cause: not isolated, as above. Fix: open. Run: startup, operating, tt,
