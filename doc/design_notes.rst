@@ -288,8 +288,11 @@ Holder amplifier offset (review H4)
    now, 44 fF at 1 MHz through its own gain), so CL went from 15 fF to the smallest MIM
    (1.15 um square, 2 fF) to keep the load on OUT. On commit 62fb4d3 at tt the shaper's margin is
    60.9 deg by the probe (57.2 deg in run C3), 56.9 deg by the step and 68.7 deg by injection, INL
-   0.22 % (0.14 %) and the count bench makes no error. Run: dev baseline and gate decks;
-   stability_shaper, linearity and count, tt.
+   0.22 % (0.14 %) and the count bench makes no error. On commit e7185f5 at tt the count bench
+   makes no error, recovery_reading is 3.59 % (3.36 %) with a residual of 0.25 % (0.25 %), and the
+   ENC is 185.6 e- (189 e-), the shaper's share 84.9 e- (89 e-) with 13.2 e- below 100 kHz
+   (14 e-). Run: dev baseline and gate decks; stability_shaper, linearity, count, recovery and
+   noise, tt.
 
 Unequal pair areas, not taken
    Seen: a larger device on the fixed side of each pair (VREF_SH in the holder, VTHR in the
@@ -387,8 +390,8 @@ Third comparator pass: the stages after the preamp
    (ratio still 0.2): 3.85 mV by sensitivity (pair 2.25, loads 1.68, cross-coupled 0.85, second
    stage 2.10, mirror 1.35 mV). With IN stepped from VTHR + 20 mV to VTHR - 5 mV and 10 fF on HIT,
    HIT rises in 13.5 to 18.9 ns over the three corners and VTHR 0.32 to 0.75 V (15.3 to 19.0 ns
-   before, worst at ss_cold and 0.32 V); IN is 14.8 to 15.5 fF at 10 MHz, hysteresis and step are
-   unchanged, and the comparator draws about 1.3 uA more. Run: dev mismatch, sensitivity and delay
+   before, worst at ss_cold and 0.32 V); IN is 14.8 to 15.5 fF at 10 MHz, hysteresis and trim
+   step (before the DAC change below) are unchanged, and the comparator draws about 1.3 uA more. Run: dev mismatch, sensitivity and delay
    decks, three corners; trim at tt (below).
 
 Cross-coupled ratio for preamp gain, not taken
@@ -438,10 +441,9 @@ Startup operating point with the doubled trim step
    small" in the transient fallback). The same deck's operating point converged with the holder,
    the comparator or only the trim DAC of commit 62fb4d3, and with 62fb4d3's netlists the bench
    settles in 241 us (239 us in run C3), so the larger holder amplifier keeps its speed. The
-   operating bench on e7185f5 finds
-   0 / 0 / 1 of 18 far points failing (tt / ss_cold / ff_hot; the one at ff_hot is 2 nA, VTHR
-   0.3 V, code 00000) and 1 / 15 / 0 of 18 near the baseline, against 0 / 0 / 0 and 1 / 12 / 0 for
-   run C3's circuits. Cause: not isolated, as above. Fix: open. Run: startup, operating, tt,
+   operating bench on e7185f5 finds 0 / 0 / 1 of 18 far points failing (tt / ss_cold / ff_hot;
+   the one at ff_hot is 2 nA, VTHR 0.3 V, code 00000) and 1 / 15 / 0 of 18 near the baseline,
+   against 0 / 0 / 0 and 1 / 12 / 0 for run C3's circuits. Cause: not isolated, as above. Fix: open. Run: startup, operating, tt,
    ss_cold and ff_hot; dev operating points of the startup deck.
 
 Crossed corners
