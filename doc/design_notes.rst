@@ -617,22 +617,23 @@ Trim logic
 ----------
 
 HIT held by the hysteresis biased the search
-   Seen: with 16 looks spread over 1.6 us and the trial code held through them (run L1, a dev build), both noise
-   seeds trimmed above the noiseless code (18 and 20 against 16), HIT was high in 0.5 to 0.73 of
+   Seen: with 16 looks spread over 1.6 us and the trial code held through them (run L1, a dev
+   build), both noise seeds trimmed above the noiseless code (18 and 20 against 16), HIT was high in 0.5 to 0.73 of
    each look at codes 18 to 21, and both seeds missed the 4,600 e- pulse (errors 2, against 1
    with the first cut's 8 looks in a row). Cause: once noise lifts HIT over the comparator's upper
    trip point, 5 to 7 mV of hysteresis hold it high until the noise falls about 3 sigma, so looks
    taken while the trial code stays count hits that the rising trip point would not give, and bits
    near the threshold are kept. Fix: every look parks at 11111 first, so each sees the rising trip
    point alone, and a bit is the majority of 64 looks (8 in the channel bench, with a shorter park
-   and settle). Both seeds then trim to 16 with 0 errors (run L2). Run: channel, tt (run L1 on a dev build, run L2).
+   and settle). Both seeds then trim to 16 with 0 errors (run L2). Run: channel, tt (run L1 on a
+   dev build, run L2 on commit a91a9a8).
 
 The co-simulated search ran at twice its clock
    Seen: the channel bench's sampling windows lasted half the time their cycle counts give (0.85 us
    for 80 cycles of 20 ns). Cause: the adc_bridge gives X between its two thresholds, so every
    rising clock edge went 0 to X to 1, which are two positive edges: every flop was clocked twice,
    the synchroniser passed HIT within one edge and every count ran at 100 MHz. Fix: the co-simulation
-   shell takes only a clean 1 as high. Run: channel, tt (L1).
+   shell takes only a clean 1 as high. Run: channel, tt (run L1).
 
 Channel bench time with looks from 11111
    Seen: with 8 looks a bit, each from 11111, one seed's main run took 12 minutes against 5 before,
@@ -818,6 +819,33 @@ A goal on a figure that no row reads
    the sign-off runs only the benches that rows read, and no locked row reads the operating
    bench. Fix: the goal is gone; the operating bench stays for `signoff sim` while designing, and
    every bench still refuses an operating point that fell back to a transient one. Run: C5.
+
+Channel bench on the drawn cores
+   Seen: with the csa drawn (schematic shaper) the channel bench made no error (run L3,
+   ``signoff sim signoff/goukev.toml channel --corner tt`` on commit 1131592), but with both cores
+   drawn run C7 counted one error: both seeds trimmed to code 16 and the first missed the 4,600 e-
+   pulse. Cause: the comparator fires about 370 e- above the level that VTHR is placed at (its
+   delay against the Krummenacher discharge of a 4,000 e- pulse, which falls about 0.45 mV/ns from
+   its peak), so the 4,600 e- pulse clears the effective threshold by about 230 e-, against about
+   160 e- rms of noise at the comparator. Fix: open; the row goes back on the pending list. A faster
+   comparator at small overdrive, or a lower ENC, would give the margin. Run: C7.
+
+The planted tail slip on the drawn shaper
+   Seen: in run C7 the fault run of the shaper's tail slip (the tail entered with one finger's
+   width) reported no item of the inl row going from pass to fail. Cause: with the shaper drawn,
+   the sign-off simulates the extracted layout, which the schematic patch does not reach. Entered
+   in both views (w=1u, and 2u as well), the slip stops the channel's operating point at tt and
+   ss_cold and gives 30.6 % at ff_hot, and the sign-off counts the unmeasured corners as an error of
+   the row, not as a catch. Fix: the slip is planted in the schematic alone, in signoff/shaper.toml,
+   where LVS catches it against the drawn shaper; a slip caught by a bench on the drawn cores is on
+   the pending list. Run: C7; linearity at three corners on a dev copy with the slip in both views;
+   ``signoff run signoff/shaper.toml --only faults``.
+
+CI time with the channel bench last
+   Seen: run C7 took 38.7 minutes. Cause: the sign-off starts benches in the order of the
+   configuration, and the channel bench (13 minutes on two cores) started only when the trim
+   bench's 30 samples were done, 24 minutes in. Fix: the channel and trim benches come first in
+   signoff/goukev.toml. Run: C7, bench start times from its run folders.
 
 Layout
 ------

@@ -41,61 +41,55 @@ injector move pA and the pulses fC.
 
 ## Results
 
-The figures below are schematic figures from run C3: `signoff run signoff/goukev.toml` on commit
-56e7289 (the second shaper, the first-cut csa and the faster comparator), made by
-`signoff run signoff/goukev.toml --only faults`, whose clean run is the whole specification, on
-2026-12-20, configuration `goukev`, with the bench and corner named in each row; the channel row
-comes from run C4, `signoff sim signoff/goukev.toml channel --corner tt` on the commit that brings
-this table. The extracted column gives the rows that the drawn csa moves, simulated with the csa
-on its extracted netlist and the other blocks on their schematics by
-`signoff sim signoff/goukev.toml BENCH --corner CORNER` on commit cbcc02b (later commits keep its
-layout), at tt or at
-tt / ss_cold / ff_hot as in the other columns; csa_pm there comes from
-`signoff run signoff/csa.toml` on the same commit, at three corners. "not run" marks rows that
-were not simulated on the extraction. The verdict of the sign-off is
-SIGNOFF OPEN: everything that fails is on the pending list (`signoff/pending`), so the channel is
-not signed off. The design notes name the dev runs behind every cause.
+The figures below come from run C7, the clean-clone CI run (`bash .ci/run`) on commit cb855bb,
+configuration `goukev`, with the csa and shaper on their C-only extracted layouts and the
+comparator, trim DAC and bias on their schematics, at the corner and with the bench named in each
+row. The schematic column repeats run C3 (commit 56e7289, every block on its schematic). Commits
+after cb855bb change the order in which the sign-off starts its benches, the planted fault and the
+documents, not the circuits. The sign-off is not passed: everything that fails is on the pending
+list (`signoff/pending`). The design notes name the dev runs behind every cause.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | Extracted | Status |
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Schematic, run C3 (tt / ss_cold / ff_hot) | Status |
 |---|---|---|---|---|---|---|
-| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 (run C4) | | | not run | pending |
-| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 at tt | met |
-| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.14 % | 0.08 % | 0.64 % | 0.13 / 0.10 / 0.49 % | met |
-| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189 e- | 187 e- | 184 e- | 200 / 197 / 196 e- | pending |
-| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.60 % over 29 samples | | | not run | pending (1 sample stops) |
-| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 26.0 e- over 21 samples | | | not run | pending (7 out of range, 2 stop) |
-| thr_dispersion_untrimmed (`trim`), reported | | 703 e- over 28 samples | | | not run | stretch |
-| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 3.9 e- | 7.8 e- | 0 e- | not run | met |
-| recovery_residual (`recovery`) | <= 1 % | 0.25 % | 0.19 % | 0.22 % | 0.22 / 0.17 / 0.17 % | met |
-| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 3.36 % | 2.31 % | 2.96 % | 2.83 / 2.14 / 1.88 % | pending |
-| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | not run | met |
-| csa_pm (`stability_csa`), two-port method | >= 50 deg | 80.2 | 82.6 | 78.9 | 78.6 / 81.0 / 77.5 | met |
-| csa second figures: Tian probe / step | | 80.3 / >= 76.3 | 82.7 / >= 76.3 | 79.0 / >= 76.3 | | agree within 0.2 deg |
-| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 57.2 | 58.3 | 54.6 | not run | met |
-| shaper second figures: step / VREF_SH injection | | 53.6 / 62.3 | 55.2 / 62.9 | 52.2 / 62.1 | | step within 3.5 deg |
-| startup (`startup`) | <= 2,000 us | 239 us | 752 us | 93 us | not run | met |
+| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 | | | 1 (run C4) | pending |
+| count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 / 0 / 0 | met |
+| inl (`linearity`), VTHR 5 mV under the baseline | <= 1 % | 0.10 % | 0.04 % | 0.35 % | 0.14 / 0.08 / 0.64 % | met |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 193.7 e- | 189.5 e- | 193.4 e- | 189 / 187 / 184 e- | pending |
+| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | about 0.79 % over 29 samples, sample 13 stops | | | 0.60 % over 29 | pending |
+| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 32.6 e- over 20 samples, 7 out of range, 3 stop | | | 26.0 e- over 21 | pending |
+| thr_dispersion_untrimmed (`trim`), reported | | 734 e- over 30 samples | | | 703 e- over 28 | stretch |
+| leakage_shift (`leakage`), 0 to 2 nA | <= 200 e- | 0 to 3.9 e- over the three corners | | | 3.9 / 7.8 / 0 e- | met |
+| recovery_residual (`recovery`) | <= 1 % | 0.27 % | 0.21 % | 0.26 % | 0.25 / 0.19 / 0.22 % | met |
+| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 4.14 % | 2.95 % | 3.74 % | 3.36 / 2.31 / 2.96 % | pending |
+| power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | 34.6 uW | met |
+| csa_pm (`stability_csa`), two-port method | >= 50 deg | 81.0 | 82.8 | 79.7 | 80.2 / 82.6 / 78.9 | met |
+| csa second figures: Tian probe / step | | 81.2 / >= 76.3 | 82.9 / >= 76.3 | 79.8 / >= 76.3 | | agree within 0.2 deg |
+| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 60.2 | 60.9 | 57.6 | 57.2 / 58.3 / 54.6 | met |
+| shaper second figures: step / VREF_SH injection | | 59.2 / 65.3 | 59.9 / 65.6 | 56.1 / 63.6 | | step within 1.5 deg |
+| startup (`startup`) | <= 2,000 us | 327 us | 963 us | 96 us | 239 / 752 / 93 us | met |
 | model, logic and flow rows | | | | | | not built, pending |
 
-The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt the
-csa gives 151 e-, the shaper with the comparator as its load 89 e- (14 e- of it below 100 kHz,
-where the holder acts), the bias lines 62 e- and the leakage 34 e-. With the shaper drawn the
-ENC at tt is 182.6 e- against 193.1 e- on the schematic of the same commit: the shaper's share is
-83.8 e- (91.6 e-), of which 26.0 e- (13.9 e-) below 100 kHz, where the holder's nodes still couple
-into the summing node (design notes, Layout). The operating-point bench
-(`operating`, run with `signoff sim` while designing, since no row reads it) found every operating
-point that the benches start from at every corner (`signoff sim signoff/goukev.toml operating` on
-commit 7827107, the circuits of run C3), and again with the shaper drawn (commit f57f648),
-where more of the points near the baseline fail than on the schematic (design notes). The trimmed
-thresholds sit near 4,370 e- rather than 4,000 e-, because VTHR is placed at the 4,000 e- peak
-and the comparator needs overdrive and time to fire. The planted circuit fault
-(`tests/faults/shaper_tail_width.patch`, the shaper's tail entered with one finger's width) was
-caught through the inl row in run C3 (1.68 % at ss_cold). The clean-clone CI runs C5 (commit
-7421faa) and C6 (commit bb40dec, `bash .ci/run`) gave every figure of this table again; C5 ended on
-a goal that has since been removed (design notes), and C6 ended SIGNOFF OPEN with 74 tests passed,
-after 1,452 s of sign-off and 24 minutes in all on 8 cores.
+The gain spread is computed here from run C7's 29 sample logs; the sign-off gives no figure while
+one sample stops. The noise bench splits the ENC with diagnostic copies of the channel, each run
+alone: at tt the csa gives 149.7 e-, the shaper with the comparator as its load 91.7 e-, the bias
+lines 72.5 e- and the leakage 37.7 e-. Extraction raised the ENC by about 5 e- and the recovery
+reading error by about 0.8 %, and lowered the gain by about 9 % (the csa's MIM fringe on Cf). The
+ENC, recovery and threshold rows stay pending after three recorded attempts each (design notes),
+and the design notes give the analysis that puts the ENC out of reach with this csa. Both noise
+seeds of the channel bench trim to code 16; the first misses the 4,600 e- pulse, 15 % above the
+4,000 e- threshold, because the comparator fires about 370 e- above the level VTHR is set to and
+the noise at its input is about 160 e- rms. The trimmed thresholds sit near 4,370 e- for the same
+reason. The planted layout fault (`tests/faults/csa_cf_via.patch`, a missing via in the Cf array)
+is caught by LVS; the planted circuit slip (`tests/faults/shaper_tail_width.patch`, the shaper's
+tail entered with one finger's width) is caught by LVS against the drawn shaper (design notes).
+Run C7 ended SIGNOFF FAIL on two items mended after it: the channel row, which had been taken off
+the pending list after two runs without error (runs L2 and L3 in the design notes), and the
+planted tail slip, which on the drawn shaper no longer reached the inl row. It took 38.7 minutes,
+over the 30 minutes aimed at, because the channel bench started only after the trim bench's
+samples; the longest benches now start first.
 
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
-(`crossed/crossed.toml`); its results are in the design notes.
+(`crossed/crossed.toml`); its results (run X1, before the cores were drawn) are in the design notes.
 
 ## Layout
 
