@@ -844,8 +844,11 @@ The planted tail slip on the drawn shaper
 CI time with the channel bench last
    Seen: run C7 took 38.7 minutes. Cause: the sign-off starts benches in the order of the
    configuration, and the channel bench (13 minutes on two cores) started only when the trim
-   bench's 30 samples were done, 24 minutes in. Fix: the channel and trim benches come first in
-   signoff/goukev.toml. Run: C7, bench start times from its run folders.
+   bench's 30 samples were done, 24 minutes in. Fix: none found. With the channel and trim benches
+   first in signoff/goukev.toml, run C8 took 35.6 minutes and the channel bench again started
+   after the trim samples (14:28 against 14:08 for the first sample), so the configuration's order
+   does not set the order of the runs. Open on the pending list. Run: C7 and C8, bench start times
+   from their run folders.
 
 Layout
 ------

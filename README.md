@@ -86,7 +86,11 @@ Run C7 ended SIGNOFF FAIL on two items mended after it: the channel row, which h
 the pending list after two runs without error (runs L2 and L3 in the design notes), and the
 planted tail slip, which on the drawn shaper no longer reached the inl row. It took 38.7 minutes,
 over the 30 minutes aimed at, because the channel bench started only after the trim bench's
-samples; the longest benches now start first.
+samples. Run C8, the clean-clone CI run on commit fac0868 (the two items mended, the channel and
+trim benches moved first in the configuration), ended SIGNOFF OPEN on goukev, csa and shaper with
+77 tests passed and the same figures as run C7. It took 35.6 minutes (2,019 s of goukev's
+sign-off): the channel bench again started only after the trim bench's samples, so the order in
+the configuration does not set the order of the runs, and CI stays over its aim (pending).
 
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
 (`crossed/crossed.toml`); its results (run X1, before the cores were drawn) are in the design notes.
@@ -114,10 +118,10 @@ estimates assumed; they are not compacted yet.
 ![shaper layout](doc/shaper_layout.png)
 
 `signoff run signoff/csa.toml` and `signoff/shaper.toml` check DRC, LVS and extraction and the
-cell's loop margin on its extracted layout. Each ends SIGNOFF FAIL on its row alone: the margin is
-met at every corner, but the bench runs the cell inside the channel, and the sign-off holds a drawn
-block's row open while the other blocks in its bench are schematics (both rows are on the pending
-list).
+cell's loop margin on its extracted layout. Both end SIGNOFF OPEN in run C8 on their row alone: the
+margin is met at every corner, but the bench runs the cell inside the channel, and the sign-off
+holds a drawn block's row open while the other blocks in its bench are schematics (both rows are
+on the pending list).
 
 ## Setting up and running
 
