@@ -167,7 +167,7 @@ schematic at the corner given; "dev" runs are decks outside the repository.
      - serious
      - Hysteresis 5.3 to 7.1 mV at every corner (comparator, dev decks). Against the present
        2.2 mV of noise at the comparator (channel bench, tt) that is 2.4 to 3.3 times; it holds 3
-       times everywhere only once the ENC meets its row.
+       times everywhere only once the ENC meets its row (pending, comparator-hysteresis).
      - ``channel`` with noise and pulses near threshold
    * - DR16
      - Benches with slack: count pulses far from threshold, one noise seed, VTHR railed in the

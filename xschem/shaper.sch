@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=F1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {input pair, 2.8 uA each, gm/ID 28, gm1 80 uS. Input noise 4kT(n gm1 + 2 gm_eq,fold + 2 gm_eq,mirror)/gm1^2, about 35 nV/rtHz at 1 to 10 MHz; noise gain 3.1} 40 -70 0 0 0.2 0.2 {}
+T {input pair, 2.8 uA each, gm/ID 28, gm1 80 uS. Input noise 4kT(n gm1 + 2 gm_eq,fold + 2 gm_eq,mirror)/gm1^2, about 35 nV/rtHz at 1 to 10 MHz; noise gain 3.1. Four 3 um fingers each, drawn interdigitated A B B A} 40 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l5 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 220 0 0 0 {name=l6 sig_type=std_logic lab=VREF_SH}

@@ -101,7 +101,8 @@ The csa and shaper cores are drawn by Magic scripts (`layout/csa.tcl`, `layout/s
 place the kit's own device and MIM generators and paint their wires and vias; `layout/fixup.py`
 adds the two layers that Magic leaves out of rhigh resistors. Both are first cuts, a row of devices
 under routing channels with the MIM arrays beside them, clean in the kit's KLayout DRC deck and
-matched by netgen. Every goukev row runs with both cores on their C-only extraction.
+matched by netgen (runs C7 and C8, `signoff run` of `signoff/csa.toml` and `signoff/shaper.toml`).
+Every goukev row runs with both cores on their C-only extraction.
 
 | Core | Area | Matching | Sensitive nets |
 |---|---|---|---|
@@ -110,7 +111,8 @@ matched by netgen. Every goukev row runs with both cores on their C-only extract
 
 Extraction adds 1.7 fF between IN and OUT of the csa, about 8 % of Cf, from the MIM top plates'
 fringe, so the channel's gain falls by about 9 %, and 12 fF of wiring on IN raises the csa's noise
-share. The two cores together take about 49,000 um2, five times the 100 um pixel that the wire
+share (`signoff extract signoff/csa.toml csa` and the linearity bench at tt with and without
+`--schematic`, commit cbcc02b). The areas are the sign-off's figures in run C8. The two cores together take about 49,000 um2, five times the 100 um pixel that the wire
 estimates assumed; they are not compacted yet.
 
 ![csa layout](doc/csa_layout.png)
