@@ -212,6 +212,11 @@ schematic at the corner given; "dev" runs are decks outside the repository.
      - minor
      - Budget 45 uW. The channel draws 29 to 34 uW.
      - ``power``
+   * - DR23
+     - README rows inl, leakage_shift and startup stated wider conditions than measured.
+     - minor
+     - Rows name HIT held high, the 4,000 e- threshold and the power-up sequence.
+     - ``linearity``, ``leakage``, ``startup``
 
 Review of the baseline holder
 -----------------------------
