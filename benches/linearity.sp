@@ -29,9 +29,8 @@ ilin in 0 pwl(0 0
 + 95.5u 0 95.5005u {36000*qe/10n} 95.51u {36000*qe/10n} 95.5105u 0)
 
 .control
-* VTHR 5 mV under the baseline: HIT rises on the first pulse and stays high while the other peaks
-* form, so the comparator does not switch during a peak. A threshold near full scale, where it
-* switches while the largest pulses peak, loads SH_OUT differently and is not covered here.
+* VTHR 5 mV under the baseline lies inside the comparator's hysteresis: HIT rises on the first
+* pulse and stays high, so the comparator does not switch while the other peaks form.
 op
 let near = v(xch.sh_out) - 5e-3
 alterparam vthr = $&near

@@ -752,6 +752,16 @@ Linearity took minutes a corner
    with the 20 charges 5 us apart, each peak read from the baseline just before it: 24 s.
    Run: linearity, tt.
 
+Linearity read with the comparator held high
+   Seen: the inl row was read as covering the channel in use. In a dev copy of the linearity bench
+   at tt, HIT rose on the 500 e- pulse and stayed high through the other 19 peaks. With VTHR 0.296 V
+   under the baseline (a threshold near 30,000 e-), HIT switched only on the 36,000 e- pulse and
+   the INL was 0.62 %, against 0.10 % with VTHR 5 mV under the baseline (full scale 356 and 355 mV).
+   Cause: 5 mV lies inside the comparator's hysteresis, so HIT never falls and the comparator's
+   input does not switch while a peak forms. Fix: the README names the condition. A placement near
+   full scale in CI is open (pending, threshold-30ke). Run: dev copies of the linearity bench at tt
+   from run C9's folder (commit b347048, csa and shaper extracted), one thread each.
+
 Sensor pulses out of order
    Seen: ngspice warned of non-increasing PWL time points in the sensor. Cause: the unused sixth
    slot kept its default time of 6 us, before the fifth slot's 40 us. Fix: the fixture places

@@ -103,7 +103,7 @@ Second round and the revised plan
 
 The first cut was read again with its netlists, benches and one ``.noise`` run split by decade
 (findings DR10 to DR16), and the revised plan was worked through by hand and with a behavioural
-model of the ideal chain (DR17 to DR22). Runs named here are ``signoff sim`` runs of the
+model of the ideal chain (DR17 to DR22). DR23 comes from a reading of the README's results. Runs named here are ``signoff sim`` runs of the
 schematic at the corner given; "dev" runs are decks outside the repository.
 
 .. list-table::
@@ -215,8 +215,9 @@ schematic at the corner given; "dev" runs are decks outside the repository.
    * - DR23
      - README rows inl, leakage_shift and startup stated wider conditions than measured.
      - minor
-     - Rows name HIT held high, the 4,000 e- threshold and the power-up sequence.
-     - ``linearity``, ``leakage``, ``startup``
+     - Rows name HIT held high, the 4,000 e- threshold and the power-up sequence. Open: a high
+       threshold (pending, threshold-30ke).
+     - README results; dev linearity copy at tt (design notes)
 
 Review of the baseline holder
 -----------------------------

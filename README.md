@@ -54,12 +54,12 @@ dev runs behind every cause.
 |---|---|---|---|---|---|---|
 | channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 | | | 1 (run C4) | pending |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| inl (`linearity`), VTHR 5 mV under the baseline, so HIT is held high after the first pulse and the comparator does not switch during a peak; with the threshold near full scale the INL is higher and is not covered here | <= 1 % | 0.10 % | 0.04 % | 0.35 % | 0.14 / 0.08 / 0.64 % | met |
+| inl (`linearity`), VTHR 5 mV under the baseline, HIT held high after the first pulse | <= 1 % | 0.10 % | 0.04 % | 0.35 % | 0.14 / 0.08 / 0.64 % | met |
 | enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 193.7 e- | 189.5 e- | 193.4 e- | 189 / 187 / 184 e- | pending |
 | gain_spread (`gain`), 30 samples at tt | <= 1.0 % | about 0.79 % over 29 samples, sample 13 stops | | | 0.60 % over 29 | pending |
 | thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 32.6 e- over 20 samples, 7 out of range, 3 stop | | | 26.0 e- over 21 | pending |
 | thr_dispersion_untrimmed (`trim`), reported | | 734 e- over 30 samples | | | 703 e- over 28 | stretch |
-| leakage_shift (`leakage`), 0 to 2 nA, threshold near 4,000 e-; the shift grows with the threshold and is not measured higher up | <= 200 e- | 0 to 3.9 e- over the three corners | | | 3.9 / 7.8 / 0 e- | met |
+| leakage_shift (`leakage`), 0 to 2 nA, threshold near 4,000 e- | <= 200 e- | 0 to 3.9 e- over the three corners | | | 3.9 / 7.8 / 0 e- | met |
 | recovery_residual (`recovery`) | <= 1 % | 0.27 % | 0.21 % | 0.26 % | 0.25 / 0.19 / 0.22 % | met |
 | recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 4.14 % | 2.95 % | 3.74 % | 3.36 / 2.31 / 2.96 % | pending |
 | power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | 34.6 uW | met |
@@ -67,8 +67,17 @@ dev runs behind every cause.
 | csa second figures: Tian probe / step | | 81.2 / >= 76.3 | 82.9 / >= 76.3 | 79.8 / >= 76.3 | | agree within 0.2 deg |
 | shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 60.2 | 60.9 | 57.6 | 57.2 / 58.3 / 54.6 | met |
 | shaper second figures: step / VREF_SH injection | | 59.2 / 65.3 | 59.9 / 65.6 | 56.1 / 63.6 | | step within 1.5 deg |
-| startup (`startup`), for the bench's power-up sequence: VDD, IREF and references ramp in 10 us, RST held high from power-up until 50 us; other sequences are not measured | <= 2,000 us | 327 us | 963 us | 96 us | 239 / 752 / 93 us | met |
+| startup (`startup`), VDD, IREF and references ramp in 10 us, RST high from power-up until 50 us | <= 2,000 us | 327 us | 963 us | 96 us | 239 / 752 / 93 us | met |
 | model, logic and flow rows | | | | | | not built, pending |
+
+Three rows hold only under their bench's conditions. The linearity bench places VTHR inside the
+comparator's hysteresis. In a dev copy at tt on the extracted cores (commit b347048, design notes)
+HIT rose on the first pulse and stayed high through the other 19 peaks, so the comparator did not
+switch while a peak formed. With VTHR 0.296 V under the baseline (a threshold near 30,000 e-) it
+switched on the largest pulse, and the INL was 0.62 % against 0.10 %. That
+placement is not run in CI (pending, threshold-30ke), nor is the leakage shift at a threshold above
+4,000 e-. The startup figures hold for the bench's power-up sequence, with RST held high from
+power-up, and other sequences are not measured.
 
 The gain spread is computed here from run C7's 29 sample logs; the sign-off gives no figure while
 one sample stops. The noise bench splits the ENC with diagnostic copies of the channel, each run
@@ -91,7 +100,9 @@ samples. Run C8, the clean-clone CI run on commit fac0868 (the two items mended,
 trim benches moved first in the configuration), ended SIGNOFF OPEN on goukev, csa and shaper with
 77 tests passed and the same figures as run C7. It took 35.6 minutes (2,019 s of goukev's
 sign-off): the channel bench again started only after the trim bench's samples, so the order in
-the configuration does not set the order of the runs, and CI stays over its aim (pending).
+the configuration does not set the order of the runs, and CI stays over its aim (pending). Run C9,
+the clean-clone CI run on commit b347048 (documents and deck comments only), printed the same
+figures and took about 44 minutes (2,659 s of goukev's sign-off).
 
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
 (`crossed/crossed.toml`); its results (run X1, before the cores were drawn) are in the design notes.
