@@ -693,8 +693,102 @@ comparator and DAC in the whole channel, and the power bench for the bias. Run X
      - 0
      - 43.9
 
-The trim DAC has no short bench of its own yet; it is exercised only through the count bench at
-code 10000.
+The trim DAC has a short bench of its own, ``benches/trimdac.sp``. It places the bias cell (fed
+with 1 uA sunk at IREF), the trim DAC and the comparator alone, with IOUTP into TRIMP and IOUTN into
+TRIMN through zero-volt sources, and takes an operating point at each of the 32 codes, the bits
+driven through 1 kOhm. The comparator is held with HIT low (IN at 0.75 V, VTHR at 0.70 V). This is
+the state the channel rests in, where the hysteresis source draws from VDD rather than from TRIMN,
+and 50 mV lies beyond the trim range and the hysteresis, so the comparator has one operating point.
+HIT stayed below 2 uV at every code of every run. The post step reads IOUTP - IOUTN, which the
+preamp takes as a shift of IN, and prints its mean step over the 32 codes, the worst deviation of a
+step from that mean (DNL), the steps that do not raise it, and its value at code 10000. The crossed
+configuration has two project rows on it: no non-monotonic step, and DNL at most 0.5 LSB.
+
+Every run below was made on commit 98d7125 with bench trimdac, by ``signoff sim`` on the crossed
+configuration (crossed corners) or on the sign-off's own (locked corners). Every run meets both
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run (configuration, corner)
+     - step (nA)
+     - DNL (LSB)
+     - non-monotonic steps
+     - code 10000 (LSB)
+   * - ss, 1.08 V, 70 C, res/cap wcs
+     - crossed, ss_hot_low
+     - 9.23
+     - 0.047
+     - 0
+     - -0.036
+   * - ff, 1.08 V, 70 C, res/cap bcs
+     - crossed, ff_hot_low
+     - 11.90
+     - 0.039
+     - 0
+     - -0.032
+   * - ff, 1.32 V, 0 C, res/cap bcs
+     - crossed, ff_cold_high
+     - 14.62
+     - 0.034
+     - 0
+     - -0.027
+   * - sf, 1.2 V, 27 C
+     - crossed, sf
+     - 11.27
+     - 0.042
+     - 0
+     - -0.033
+   * - fs, 1.2 V, 27 C
+     - crossed, fs
+     - 11.88
+     - 0.034
+     - 0
+     - -0.031
+   * - ss, 1.08 V, 0 C, res/cap bcs
+     - crossed, ss_passives_fast
+     - 10.21
+     - 0.047
+     - 0
+     - -0.036
+   * - ff, 1.32 V, 70 C, res/cap wcs
+     - crossed, ff_passives_slow
+     - 12.73
+     - 0.033
+     - 0
+     - -0.026
+   * - tt, 1.2 V, 27 C
+     - goukev, tt
+     - 11.43
+     - 0.040
+     - 0
+     - -0.031
+   * - ss, 1.08 V, 0 C, res/cap wcs
+     - goukev, ss_cold
+     - 10.21
+     - 0.047
+     - 0
+     - -0.036
+   * - ff, 1.32 V, 70 C, res/cap bcs
+     - goukev, ff_hot
+     - 12.73
+     - 0.033
+     - 0
+     - -0.026
+
+We note the following from these runs:
+
+- The worst step is the carry from 01111 to 10000 at every corner, 0.953 to 0.967 of the mean step.
+- A unit carries 4.6 nA (ss, 1.08 V, 70 C) to 7.3 nA (ff, 1.32 V, 0 C), and 5.7 nA at tt, more
+  than the 4 nA that the schematic's note gives. The step spreads from -19 % to +28 % about tt.
+- No passive sets a current in the DAC, its load or the VBD and VBN branches, and the passives'
+  corner moves a figure at most in its fifth digit. The ss_passives_fast run repeats ss_cold, and
+  ff_passives_slow repeats ff_hot.
+- The bench reads currents only. The step in mV at the comparator is the subject of "Trim step and
+  systematic trip" above.
+- Not run: mismatch samples of the bench, and ``make crossed`` as a whole.
 
 Benches
 -------
