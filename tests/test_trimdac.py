@@ -157,3 +157,10 @@ def test_post_fails_when_hit_leaves_its_state(tmp_path):
     result = post(tmp_path, text)
     assert result.returncode != 0
     assert "HIT" in result.stderr
+
+
+def test_post_fails_without_its_log(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "goukev.trimdac"], env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
