@@ -1,6 +1,7 @@
 goukev linearity: shaper peak for 20 charges from 500 to 36,000 e-, for the inl row
-* One transient: the charges arrive 5 us apart, each a 10 ns pulse, and each peak is read from the
-* baseline just before it.
+* The charges arrive 5 us apart, each a 10 ns pulse, and each peak is read from the baseline just
+* before it. The train runs three times, with VTHR at three thresholds, because the peaks move with
+* the comparator's state and so with where VTHR sits.
 .include benches/defaults.spice
 .include benches/fixture.spice
 .options method=gear reltol=1e-5
@@ -29,25 +30,51 @@ ilin in 0 pwl(0 0
 + 95.5u 0 95.5005u {36000*qe/10n} 95.51u {36000*qe/10n} 95.5105u 0)
 
 .control
-* VTHR 5 mV under the baseline lies inside the comparator's hysteresis: HIT rises on the first
-* pulse and stays high, so the comparator does not switch while the other peaks form.
+save v(xch.sh_out)
+
+* THRESHOLD LEVELS
+* the count bench's thresholds, from this corner's 4,000 and 30,000 e- peaks
+foreach q 4000 30000
+  alterparam q1 = $q
+  reset
+  tran 0.1n 300n 0 0.2n
+  meas tran low min v(xch.sh_out) from=50n to=300n
+  let level = low
+  set vthr_$q = "$&level"
+  destroy all
+end
+alterparam q1 = 0
+
+* the lowest threshold: VTHR 5 mV under the baseline lies inside the comparator's hysteresis, so
+* HIT rises on the first pulse and stays high
+reset
 op
 let near = v(xch.sh_out) - 5e-3
-alterparam vthr = $&near
-reset
-save v(xch.sh_out)
-tran 0.2n 100.4u 0 50n
-set start = 0.5
-foreach q 500 626 784 982 1230 1541 1930 2417 3027 3791 4748 5947 7448 9328 11682 14631 18325 22951 28744 36000
-  let before = ($start - 0.05) * 1e-6
-  let from = $start * 1e-6
-  let to = ($start + 0.4) * 1e-6
-  meas tran base find v(xch.sh_out) at=$&before
-  meas tran low min v(xch.sh_out) from=$&from to=$&to
-  let peak = base - low
-  echo "point q_e $q peak_v $&peak"
-  let next = $start + 5
-  set start = "$&next"
+set vthr_low = "$&near"
+destroy all
+
+* CHARGE TRAINS
+set train = 1
+foreach level $vthr_low $vthr_4000 $vthr_30000
+  echo "threshold set $train vthr_v $level"
+  alterparam vthr = $level
+  reset
+  tran 0.2n 100.4u 0 50n
+  set start = 0.5
+  foreach q 500 626 784 982 1230 1541 1930 2417 3027 3791 4748 5947 7448 9328 11682 14631 18325 22951 28744 36000
+    let before = ($start - 0.05) * 1e-6
+    let from = $start * 1e-6
+    let to = ($start + 0.4) * 1e-6
+    meas tran base find v(xch.sh_out) at=$&before
+    meas tran low min v(xch.sh_out) from=$&from to=$&to
+    let peak = base - low
+    echo "point set $train q_e $q peak_v $&peak"
+    let next = $start + 5
+    set start = "$&next"
+  end
+  destroy all
+  let after = $train + 1
+  set train = "$&after"
 end
 .endc
 .end

@@ -4,7 +4,7 @@ import pytest
 from goukev.counting import count_errors
 from goukev.gain import slope_uv_per_ke
 from goukev.leakage import largest_shift_e, thresholds_by_leakage
-from goukev.linearity import inl_pct
+from goukev.linearity import inl_pct, measure as linearity_measure
 from goukev.noisegen import noise_series
 from goukev.noise import band_name, band_rms, decade_bands, enc_e, leakage_share, read_spectrum, remainder
 from goukev.recovery import reading_error_pct, residual_pct
@@ -38,6 +38,58 @@ def test_inl_refers_to_the_largest_charge_whatever_the_order():
 def test_inl_refuses_short_or_garbled_input(charges, peaks):
     with pytest.raises(BenchError):
         inl_pct(charges, peaks)
+
+
+CHARGES = np.geomspace(500, 36000, 20).round()
+LEVELS = {1: 0.745, 2: 0.70, 3: 0.45}
+
+
+def linearity_log(bends=None, levels=LEVELS, trains=(1, 2, 3), charges=CHARGES):
+    """Three straight trains at 12 uV/e-, with one peak raised by a fraction of full scale where asked."""
+    bends = bends or {}
+    lines = [f"threshold set {train} vthr_v {level}" for train, level in levels.items()]
+    for train in trains:
+        peaks = 12e-6 * np.asarray(charges)
+        if train in bends:
+            index, fraction = bends[train]
+            peaks[index] += fraction * peaks[-1]
+        lines += [f"point set {train} q_e {charge:.0f} peak_v {peak:.9e}" for charge, peak in zip(charges, peaks)]
+    return "\n".join(lines) + "\n"
+
+
+def printed_figures(text, capsys):
+    linearity_measure(text)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def test_straight_trains_have_no_inl(capsys):
+    figures = printed_figures(linearity_log(), capsys)
+    assert figures["inl_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["fs_30ke_mv"] == pytest.approx(432, rel=1e-3)
+
+
+@pytest.mark.parametrize("bent, other", [(3, 1), (1, 3), (2, 3)])
+def test_inl_is_the_worst_train_in_either_order(capsys, bent, other):
+    # a 2 % bend in one train and a 1 % bend in another: the row reads the larger
+    figures = printed_figures(linearity_log({bent: (10, 0.02), other: (10, 0.01)}), capsys)
+    names = {1: "inl_low_pct", 2: "inl_4ke_pct", 3: "inl_30ke_pct"}
+    assert figures["inl_pct"] == pytest.approx(figures[names[bent]])
+    assert figures[names[bent]] == pytest.approx(2 * figures[names[other]], rel=0.05)
+    assert 1.0 < figures["inl_pct"] < 2.0
+
+
+@pytest.mark.parametrize("log", [
+    linearity_log(trains=(1, 2)),
+    linearity_log(levels={1: 0.745, 2: 0.70}),
+    linearity_log(levels={1: 0.745, 2: 0.45, 3: 0.70}),
+    linearity_log(charges=CHARGES[:19]),
+    linearity_log().replace("point set 3 q_e 500", "point set 3 q_e 501"),
+    linearity_log().replace("point set 2 ", "point "),
+    linearity_log().replace("vthr_v 0.45", "vthr_v n/a"),
+])
+def test_linearity_refuses_a_missing_garbled_or_swapped_train(log):
+    with pytest.raises(BenchError):
+        linearity_measure(log)
 
 
 # ENC

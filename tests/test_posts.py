@@ -20,11 +20,15 @@ def post(module, folder):
 
 def test_linearity_post_prints_the_figure(tmp_path):
     charges = np.geomspace(500, 36000, 20)
-    lines = [f"point q_e {charge:.0f} peak_v {12e-6 * charge:.6e}" for charge in charges]
+    lines = []
+    for train, level in [(1, 0.745), (2, 0.70), (3, 0.45)]:
+        lines.append(f"threshold set {train} vthr_v {level}")
+        lines += [f"point set {train} q_e {charge:.0f} peak_v {12e-6 * charge:.6e}" for charge in charges]
     (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
     result = post("linearity", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "inl_pct = " in result.stdout
+    assert "inl_30ke_pct = " in result.stdout
 
 
 @pytest.mark.parametrize("module", ["linearity", "gain", "leakage", "recovery", "count", "settle", "runlog"])
