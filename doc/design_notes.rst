@@ -505,7 +505,7 @@ Trim step and systematic trip
    Seen: the trim step is 0.59 to 0.97 mV over the corners and VTHR (0.72 mV +-20 % wanted), and
    code 10000 trips 1.0 to 2.4 mV above VTHR. Cause: gm1 in weak inversion follows temperature,
    the tail current grows about 20 % with its V_DS from VTHR 0.32 to 0.75 V, and M15 trips
-   before OUT2 reaches the mirror's balance. DAC units are 0.3u/102u (about 4 nA each).
+   before OUT2 reaches the mirror's balance. DAC units are 0.3u/102u (5.7 nA each at tt by the trim DAC bench on commit 98d7125).
    Fix: open. Run: dev trim-step decks, three corners.
 
 Resistor loads and a series hysteresis source
@@ -613,6 +613,25 @@ Offset pass, not taken
    pending. The trim range above the nominal code, which the hysteresis cuts to about 4 mV, is the
    finding to carry forward. Run: as in the entries above.
 
+The comparator's load moves the shaper's peaks
+   Seen: with VTHR at the 30,000 e- peak level, so that HIT switches only on the 36,000 e- pulse,
+   the INL over the 20 charges is 0.62 / 0.50 / 1.03 % (tt / ss_cold / ff_hot), against 0.10 /
+   0.04 / 0.35 % with VTHR 5 mV under the baseline and 0.15 / 0.10 / 0.30 % at the 4,000 e- level.
+   The peaks themselves move with VTHR: at the 30,000 e- placement the peaks of 3,000 to 9,000 e-
+   are 2.5 to 2.9 % higher than with VTHR 5 mV under the baseline, and the 36,000 e- peak 0.3 %.
+   Cause: the comparator's input capacitance follows IN - VTHR. It is 12.0 fF with IN 0.3 V above
+   VTHR, 17.4 fF at VTHR, 24.2 fF at 50 mV below and 14.8 fF at 0.3 V below (dev AC deck at 1 MHz,
+   tt, the comparator with the bias cell and the DAC at code 10000). The shaper's single-stage OTA
+   drives it beside about 27 fF of its own wiring, and its peak follows the load. The 36,000 e-
+   pulse switches HIT while it peaks and carries the worst residual, under the line, which fits
+   the larger capacitance below VTHR.
+   Fix: the linearity bench runs its train three times, with VTHR 5 mV under the baseline and at
+   the count bench's 4,000 and 30,000 e- levels, and the row reads the worst. It misses at ff_hot
+   (1.02 %, pending). A mend has to make the comparator's input capacitance independent of its
+   state or the shaper's peak independent of its load. Run: dev copies of the linearity bench at
+   three corners (commit 2a53f38, the circuits of run C10) with HIT recorded; linearity, ff_hot,
+   on commit 9b2d8ff.
+
 Trim logic
 ----------
 
@@ -645,9 +664,12 @@ Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest bench once at the crossings of the specification's
-ranges (``crossed/crossed.toml``): the csa and shaper stability benches, the count bench for the
-comparator and DAC in the whole channel, and the power bench for the bias. Run X1, on commit
-7200a38 (the design of run C3), gave SIGNOFF PASS with nothing missed:
+ranges (``crossed/crossed.toml``), with the csa and shaper on their extracted layouts and the
+sign-off's tolerances: the csa and shaper stability benches, the count bench for the comparator in
+the whole channel, the trim DAC bench and the power bench for the bias. The crossings are slow and
+fast process at the other ends of supply and temperature, the cross processes sf and fs at 1.2 V,
+27 C and at both ends, and passives against transistors. Run X3 (commit 2eed7a5) gave SIGNOFF PASS
+over the 11 corners in 18 minutes, on 8 cores shared with other runs:
 
 .. list-table::
    :header-rows: 1
@@ -656,42 +678,84 @@ comparator and DAC in the whole channel, and the power bench for the bias. Run X
      - csa_pm (deg)
      - shaper_pm (deg)
      - count errors
+     - trim DAC non-monotonic steps / DNL (LSB)
      - idle power (uW)
-   * - ss, 1.08 V, 70 C, res/cap wcs
+   * - ss_hot_low (ss, 1.08 V, 70 C, passives wcs)
      - 80.7
-     - 61.7
+     - 64.0
      - 0
+     - 0 / 0.047
      - 28.1
-   * - ff, 1.08 V, 70 C, res/cap bcs
-     - 79.2
-     - 58.6
+   * - ff_hot_low (ff, 1.08 V, 70 C, passives bcs)
+     - 80.2
+     - 60.7
      - 0
+     - 0 / 0.039
      - 33.1
-   * - ff, 1.32 V, 0 C, res/cap bcs
-     - 78.9
-     - 54.2
+   * - ff_cold_high (ff, 1.32 V, 0 C, passives bcs)
+     - 80.4
+     - 57.9
      - 0
-     - 42.6
-   * - sf, 1.2 V, 27 C
-     - 80.9
-     - 57.4
+     - 0 / 0.034
+     - 42.5
+   * - sf (sf, 1.2 V, 27 C)
+     - 81.9
+     - 60.5
      - 0
-     - 33.2
-   * - fs, 1.2 V, 27 C
-     - 79.3
-     - 56.7
+     - 0 / 0.042
+     - 33.1
+   * - fs (fs, 1.2 V, 27 C)
+     - 79.6
+     - 59.7
      - 0
-     - 36.1
-   * - ss, 1.08 V, 0 C, res/cap bcs
-     - 82.1
-     - 56.8
+     - 0 / 0.034
+     - 36.0
+   * - sf_cold_low (sf, 1.08 V, 0 C)
+     - 82.9
+     - 60.3
      - 0
+     - 0 / 0.047
+     - 28.2
+   * - fs_cold_low (fs, 1.08 V, 0 C)
+     - 80.6
+     - 60.1
+     - 0
+     - 0 / 0.037
+     - 30.8
+   * - sf_hot_high (sf, 1.32 V, 70 C)
+     - 80.8
+     - 60.0
+     - 0
+     - 0 / 0.038
+     - 38.6
+   * - fs_hot_high (fs, 1.32 V, 70 C)
+     - 78.2
+     - 58.9
+     - 0
+     - 0 / 0.031
+     - 41.6
+   * - ss_passives_fast (ss, 1.08 V, 0 C, passives bcs)
+     - 84.7
+     - 60.1
+     - 0
+     - 0 / 0.047
      - 26.2
-   * - ff, 1.32 V, 70 C, res/cap wcs
-     - 76.5
-     - 54.8
+   * - ff_passives_slow (ff, 1.32 V, 70 C, passives wcs)
+     - 75.3
+     - 57.3
      - 0
+     - 0 / 0.033
      - 43.9
+
+Nothing failed. The lowest margins are at ff, 1.32 V, 70 C with slow passives (csa 75.3 deg, shaper
+57.3 deg), and the idle power there is 43.9 uW, which the power row does not bound (it holds at
+1.2 V, 27 C). Run X2 (commit 2a53f38, the first seven corners) gave the same figures. Run X1, on
+commit 7200a38 (the design of run C3, every block on its schematic, ngspice's default tolerances),
+had nothing failing either.
+
+The crossed corners carry no linearity, noise, recovery or trim bench. The locked corners already
+miss rows there (pending list), and the inl row misses at ff_hot itself once the comparator
+switches (above, "The comparator's load moves the shaper's peaks").
 
 The trim DAC has a short bench of its own, ``benches/trimdac.sp``. It places the bias cell (fed
 with 1 uA sunk at IREF), the trim DAC and the comparator alone, with IOUTP into TRIMP and IOUTN into
@@ -788,7 +852,7 @@ We note the following from these runs:
   ff_passives_slow repeats ff_hot.
 - The bench reads currents only. The step in mV at the comparator is the subject of "Trim step and
   systematic trip" above.
-- Not run: mismatch samples of the bench, and ``make crossed`` as a whole.
+- Not run: mismatch samples of the bench.
 
 Benches
 -------

@@ -14,8 +14,8 @@ C {ipin.sym} -400 -480 0 0 {name=p7 lab=T0}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBD}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=IOUTP}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=IOUTN}
-T {5-bit binary trim DAC: 32 NMOS units of about 4 nA from VBD, steered by bit to IOUTP or IOUTN.} -400 -800 0 0 0.3 0.3 {}
-T {IOUTP - IOUTN = (2 code - 32) units, I_LSB = 2 units per code step against the comparator's 1 uA tail, about 0.72 mV; 0.14 uA in all.} -400 -770 0 0 0.3 0.3 {}
+T {5-bit binary trim DAC: 32 NMOS units of about 6 nA from VBD (4.6 to 7.3 nA over the corners), steered by bit to IOUTP or IOUTN.} -400 -800 0 0 0.3 0.3 {}
+T {IOUTP - IOUTN = (2 code - 32) units, I_LSB = 2 units per code step into the preamp loads, 11.4 nA at tt by the trim DAC bench; 0.18 uA in all.} -400 -770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {T4 inverter, no static current} 60 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 sig_type=std_logic lab=T4_B}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MU4_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 4: 16 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 -40 0 0 0.2 0.2 {}
+T {bit 4: 16 units of about 6 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 2500 520 0 0 {name=l94 sig_type=std_logic lab=T3_B}
 C {lab_pin.sym} 2540 550 0 1 {name=l95 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 2540 520 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MU3_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3: 8 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 60 740 0 0 0.2 0.2 {}
+T {bit 3: 8 units of about 6 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 60 740 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 750 0 1 {name=l97 sig_type=std_logic lab=D3}
 C {lab_pin.sym} -20 780 0 0 {name=l98 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 20 810 0 1 {name=l99 sig_type=std_logic lab=VSS}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 1060 1040 0 0 {name=l142 sig_type=std_logic lab=T2_B}
 C {lab_pin.sym} 1100 1070 0 1 {name=l143 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1100 1040 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=MU2_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2: 4 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1000 0 0 0.2 0.2 {}
+T {bit 2: 4 units of about 6 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 1010 0 1 {name=l145 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1420 1040 0 0 {name=l146 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 1070 0 1 {name=l147 sig_type=std_logic lab=VSS}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1060 1300 0 0 {name=l174 sig_type=std_logic lab=T1_B}
 C {lab_pin.sym} 1100 1330 0 1 {name=l175 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1100 1300 0 1 {name=l176 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MU1_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 1: 2 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1260 0 0 0.2 0.2 {}
+T {bit 1: 2 units of about 6 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 1500 1260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 1270 0 1 {name=l177 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1420 1300 0 0 {name=l178 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 1460 1330 0 1 {name=l179 sig_type=std_logic lab=VSS}
@@ -317,7 +317,7 @@ C {lab_pin.sym} 340 1560 0 0 {name=l198 sig_type=std_logic lab=T0_B}
 C {lab_pin.sym} 380 1590 0 1 {name=l199 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 380 1560 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=MU0_0 l=102u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 0: 1 units of 4 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 780 1520 0 0 0.2 0.2 {}
+T {bit 0: 1 units of about 6 nA, separate instances; W=0.3u L=102u, long like the first cut's 46u so it tracks the VBD diode over corners} 780 1520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1530 0 1 {name=l201 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 700 1560 0 0 {name=l202 sig_type=std_logic lab=VBD}
 C {lab_pin.sym} 740 1590 0 1 {name=l203 sig_type=std_logic lab=VSS}
