@@ -632,6 +632,73 @@ The comparator's load moves the shaper's peaks
    three corners (commit 2a53f38, the circuits of run C10) with HIT recorded; linearity, ff_hot,
    on commit 9b2d8ff.
 
+Extra charge on a shaped pulse, not taken
+   Seen: the comparator fires later on a real pulse than its static trip point says. With VTHR
+   placed a 4,000 e- peak below the rising trip point of a slow VTHR ramp (code 10000, no
+   mismatch), HIT first rises at 4,298 / 4,314 / 4,353 e- (tt / ss_cold / ff_hot), an extra
+   298 / 314 / 353 e- or 3.0 / 2.9 / 4.1 mV. At tt the pulse peaks 1.9 % lower at the comparator
+   near its threshold than with VTHR far below, where the trim bench takes the peak (40.09 against
+   40.85 mV per 4,000 e-), which accounts for about 75 e- and is the load effect of "The
+   comparator's load moves the shaper's peaks". In the miss at 4,250 e- the pulse stays
+   above the static trip for about 20 ns with at most 1.7 mV to spare. The preamp output lags IN by
+   about 3 ns, OUT2 reaches the level restorer's trip 6 ns after the peak, and Z then climbs to
+   0.35 V and falls back. Every change below was measured the same way at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Extra (e-)
+        - What else moved
+      * - none (commit 2a53f38)
+        - 298
+        - delay 14.8 to 15.9 ns, hysteresis 4.3 to 5.4 mV on the ramp
+      * - second stage tail 2 uA (M9 2u/1u)
+        - 259
+        - delay 10.3 to 11.2 ns, but a double edge on the slow ramp at VTHR 0.50 and 0.70 V
+      * - second stage tail 4 uA
+        - 252
+        - static trip 7.2 mV from VTHR, restorer far from the stage's balance
+      * - restorer at 3 times the current (M15 1u/0.13u, M16 0.5u/1u)
+        - 314
+        - double edge at VTHR 0.70 and 0.75 V
+      * - 2 uA tail and restorer at twice the current
+        - 275
+        -
+      * - 4 uA tail, mirror 2.4u/0.6u, restorer at twice the current
+        - 291
+        -
+      * - hysteresis switched by Z instead of HIT, M13 removed
+        - 291
+        - hysteresis 3.8 to 4.8 mV
+      * - hysteresis steered by OUT2 against NP
+        - not measured
+        - hysteresis 0.4 mV
+      * - diode loads 1u/1.25u (preamp gain 2.5)
+        - 298
+        - preamp output crosses zero 8.5 ns after the step, against 5 ns
+      * - diode and cross-coupled loads at half width
+        - 298
+        - preamp bandwidth unchanged at 56 MHz
+      * - input pair at half width
+        - 322
+        -
+      * - PMOS from VDD to NP, gate OUT2, 0.15u/1.5u and 0.3u/1.2u
+        - 322 and 330
+        - HIT no longer released on a 15 mV ramp
+
+   With the 2 uA tail the extra charge is 259 / 259 / 314 e- (tt / ss_cold / ff_hot).
+   Cause: the delay near threshold is shared by the preamp, the second stage and the level
+   restorer, so making one stage twice as fast removed at most 40 e-. The preamp's gm is tied to
+   the trim step and the hysteresis, and with it its bandwidth, so the 150 e- aimed at would need
+   every stage faster at once, at more current and with the double edges that a stronger second
+   stage brings. Fix: not taken, so the comparator stays as on main. The peak taken with the
+   comparator far from its threshold is a share of the extra charge that lies in how VTHR is
+   placed, not in the comparator's speed. Run: dev extra-charge deck (the trim bench's trial and
+   ramp decks, bisection to 10 e-) on commit 2a53f38 at tt, ss_cold and ff_hot, variants at tt.
+   Delay, ramp and hysteresis come from a dev comparator deck (comparator, trim DAC at 10000 and
+   bias cell, 10 fF on the buffered HIT) on the same commit at tt.
+
 Trim logic
 ----------
 
