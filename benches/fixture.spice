@@ -34,6 +34,10 @@ rt0 t0_src t0 1k
 xsensor in 0 sensor ileak={leak} q1={q1} t1={tq1} q2={q2} t2={tq2} q3={q3} t3={tq3} q4={q4} t4={tq4} q5={q5} t5={tq5} q6=0 t6={tq5+5u}
 xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel
 chit hit 0 10f
+* Every gmin and source step gets 200 Newton iterations (itl2, 50 by default). Where the csa loop
+* (near 1 nS of gmin) and the baseline holder (near 10 pS) take over from gmin, a step needs more
+* than 50, and the stepping gave up on some mismatch samples although the circuit has one state.
+.options itl2=200
 * Newton starts from the design's levels: the baseline holder keeps the shaper output at VREF_SH,
 * and the bench current's diode sits near 0.65 V (source stepping alone drives IREF above VDD)
 .nodeset v(xch.sh_out)={vref_sh} v(iref)=0.65

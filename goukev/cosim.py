@@ -33,6 +33,8 @@ chit hit 0 10f
 * Newton starts from the design's levels: the baseline holder keeps the shaper output at VREF_SH,
 * and the bench current's diode sits near 0.65 V (source stepping alone drives IREF above VDD)
 .nodeset v(xch.sh_out)=0.75 v(iref)=0.65
+* 200 Newton iterations a gmin or source step, as in the benches' own fixture
+.options itl2=200
 """
 
 STATIC_CODE = """
