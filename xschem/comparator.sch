@@ -166,3 +166,16 @@ C {sg13g2_pr/cap_cmim.sym} 1800 980 0 0 {name=CBN model=cap_cmim w=18.26e-6 l=18
 C {lab_pin.sym} 1800 950 0 1 {name=l95 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1800 1010 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {0.5 pF on VBN: HIT edges kick the tail gates, and the kick would reach every block bias through the line} 1840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1240 0 0 {name=CL1 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1210 0 1 {name=l101 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 0 1270 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 360 1240 0 0 {name=CL2 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 1210 0 1 {name=l103 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 360 1270 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 1240 0 0 {name=CL3 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1210 0 1 {name=l105 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 720 1270 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1080 1240 0 0 {name=CL4 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 1210 0 1 {name=l107 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1080 1270 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {fixed load at IN, four 5 fF units as separate instances: the input pair alone gives 12 to 24 fF that follows IN - VTHR, and the shaper's peak follows its load, so the INL moved with VTHR (1.03 % at ff_hot with VTHR at the 30,000 e- level, 0.80 % with this load)} 1440 1200 0 0 0.2 0.2 {}
