@@ -622,15 +622,26 @@ The comparator's load moves the shaper's peaks
    Cause: the comparator's input capacitance follows IN - VTHR. It is 12.0 fF with IN 0.3 V above
    VTHR, 17.4 fF at VTHR, 24.2 fF at 50 mV below and 14.8 fF at 0.3 V below (dev AC deck at 1 MHz,
    tt, the comparator with the bias cell and the DAC at code 10000). The shaper's single-stage OTA
-   drives it beside about 27 fF of its own wiring, and its peak follows the load. The 36,000 e-
-   pulse switches HIT while it peaks and carries the worst residual, under the line, which fits
-   the larger capacitance below VTHR.
+   drives it beside about 27 fF of its own wiring, and its peak follows the load. With VTHR at the
+   30,000 e- level every pulse peaks while IN is above VTHR, where the load is lightest, and the
+   lighter load raises the small peaks more than the large ones, which bends the line. In the
+   waveform at ff_hot HIT rises about 2 ns after the 36,000 e- peak, so the switch itself does not
+   cut that peak.
    Fix: the linearity bench runs its train three times, with VTHR 5 mV under the baseline and at
-   the count bench's 4,000 and 30,000 e- levels, and the row reads the worst. It misses at ff_hot
-   (1.02 %, pending). A mend has to make the comparator's input capacitance independent of its
-   state or the shaper's peak independent of its load. Run: dev copies of the linearity bench at
-   three corners (commit 2a53f38, the circuits of run C10) with HIT recorded; linearity, ff_hot,
-   on commit 9b2d8ff.
+   the count bench's 4,000 and 30,000 e- levels, and the row reads the worst. At ff_hot it read
+   1.02 % (commit 9b2d8ff). Three changes were tried in dev copies at ff_hot with VTHR at the
+   30,000 e- level:
+
+   - the input pair at half width (4u/0.75u): 0.905 %, but the pair's own share of the offset
+     grows by the square root of 2 (from its area, not simulated) and the comparator's extra
+     charge on a shaped pulse from 298 to 322 e- (entry below); not taken;
+   - two 5 fF MIM units from IN to VSS in the comparator: 0.908 %;
+   - four such units: 0.803 %, taken. The fixed 20 fF outweighs the pair's swing, and full scale
+     falls by 1.5 % (389.95 to 384.22 mV at ff_hot).
+
+   With the four units the bench gives FIGURES_HERE. Run: dev copies of the linearity bench at
+   three corners (commit 2a53f38, the circuits of run C10) with HIT recorded; the same at
+   ff_hot with the variants; linearity at every corner on commit bc51f6b; dev AC deck at tt.
 
 Extra charge on a shaped pulse, not taken
    Seen: the comparator fires later on a real pulse than its static trip point says. With VTHR

@@ -215,9 +215,17 @@ schematic at the corner given; "dev" runs are decks outside the repository.
    * - DR23
      - README rows inl, leakage_shift and startup stated wider conditions than measured.
      - minor
-     - Rows name HIT held high, the 4,000 e- threshold and the power-up sequence. Open: a high
-       threshold (pending, threshold-30ke).
+     - Rows name the 4,000 e- threshold and the power-up sequence, and the linearity bench now
+       places VTHR at three thresholds (DR24). Open: the leakage shift and the trimmed threshold
+       at a high threshold (pending, threshold-30ke).
      - README results; dev linearity copy at tt (design notes)
+   * - DR24
+     - The comparator's input capacitance follows IN - VTHR from 12 to 24 fF, and the shaper's
+       peaks follow its load, so with VTHR at the 30,000 e- level the INL is 1.02 % at ff_hot.
+     - serious
+     - The linearity bench runs its train at three VTHR placements and the row reads the worst.
+       Four 5 fF MIM units at the comparator's input hold the shaper's load near constant.
+     - ``linearity`` bench, row inl, every corner
 
 Review of the baseline holder
 -----------------------------
