@@ -592,6 +592,74 @@ Trim samples whose operating point falls back
    DAC. Cause: not isolated, as in "Channel operating point at ss_cold"; the outcome follows the
    whole netlist, not one block. Fix: open. Run: trim, tt; dev reruns of the samples' own decks.
 
+Gmin steps cut short on mismatch sample 13
+   Seen: in CI runs C7 to C10 the gain bench's operating point of sample 13 fell back to a
+   transient one, and the trim bench stopped on the same sample. A gain run of the first 13
+   samples on commit 2a53f38 at tt repeated it: dynamic gmin stepping stalled at 1.24 nS, true gmin
+   stepping failed and source stepping stalled at 22.4 % of the supplies. The fallback runs for
+   only 10 us and left the csa output at 1.187 V and the shaper output at 0.327 V. The same deck's
+   second operating point (the transient's) was found by source stepping at 0.3982 V and 0.7521 V.
+   In a dev run of the trim command on sample 13 (same commit), 12 of its first 17 operating points
+   needed source stepping, and the trip-point ramp at the searched code 00100 lost its point, after
+   which the fallback stopped with "timestep too small".
+
+   Cause: numerical. The circuit of sample 13 has one state, and ngspice gave up on the way to it.
+
+   * Two transients of 3 ms from power-up (supply, bench current and references ramped in 10 us,
+     RST high until 50 us or low throughout) settled within 0.5 ms to the same state. It is the
+     operating point that source stepping found, within 12 uV at every node of the channel but
+     three floating nets of the drawn shaper, whose level only their 1 POhm ties set. Every
+     operating point of this sample that converged in the runs below, by whichever stepping, lay
+     at that state, and no other solution was met.
+   * The summing node of the shaper is the only pA node. In this sample MHS sources 4.85 pA into it
+     and MHK1 sinks 4.62 pA, while the input pair's gates take 0.23 pA, so its bias is about 20
+     times its leakage at tt.
+   * A shunt conductance on every node, lowered step by step, shows two knees. Between 1.3 and
+     1.2 nS the csa loop takes over from the shunt (IN falls from 0.51 to 0.46 V, the fold node
+     rises from 0.06 to 0.97 V). Between 100 and 10 pS the holder does (the summing node rises from
+     0.17 to 0.75 V and the shaper output leaves the rail). Dynamic gmin stepping slows down at
+     both (1.24 nS and 16 pS). There a step needs more than the 50 Newton iterations it is allowed
+     (itl2), so ngspice shrinks the step until it gives up.
+   * The outcome follows details that leave the solution alone. With only the sensor's noise
+     resistor changed (1 GOhm to 52 POhm, behind its 1 uF), the operating point failed at 3 of 8
+     values. A nodeset of the csa output at VREF_CSA failed at 2 of 6 and a comparator without
+     hysteresis at 4 of 7, so neither a nodeset nor the comparator's hysteresis mends it.
+
+   Fix: every gmin and source step may take 200 Newton iterations (``.options itl2=200`` in both
+   fixtures). It only lets a step finish that would have been cut short, and it adds no element
+   and no setting of its own to any sample. With it sample 13's operating point converged by
+   dynamic gmin stepping at all 7 noise-resistor values tried, each time at the settled state
+   (within 12 uV). On the same 7 values source stepping alone (``gminsteps=0``) failed at 2 and
+   50 fixed source steps at 2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run on commit bf3ca76
+        - Result
+      * - gain, tt, 30 samples
+        - gain spread 0.781 % over 30 samples (sample 13 slope 9,805 uV/ke), all 60 operating
+          points by dynamic gmin stepping
+      * - trim, tt, sample 13 (dev run of the command)
+        - code 00100, untrimmed threshold 5,123 e-, trimmed 4,337 e-, all 32 operating points by
+          dynamic gmin stepping
+      * - trim, tt, sample 14 (dev run of the command)
+        - code 11111 (out of range), untrimmed 3,546 e-, all 16 operating points by dynamic gmin
+          stepping
+      * - trim, tt, sample 20 (dev run of the command)
+        - code 01001, untrimmed 4,786 e-, trimmed 4,306 e-, all 25 operating points by dynamic gmin
+          stepping
+      * - operating, tt / ss_cold / ff_hot
+        - every far point converged by dynamic gmin stepping at tt, ss_cold and ff_hot
+          (op_failures 0 / 0 / 0 of 18). Near the baseline 6 / 12 / 0 of 18 still fail, close to the
+          counts on the pending list (channel-op-near-threshold), so the aid does not reach them
+
+   Samples 14, 20 and 26 lost their points on commit e7185f5 with the offset pass's sizes, and those
+   sizes were not rerun with the fix. The startup deck has no fixture and keeps ngspice's 50 iterations.
+   Run: gain, tt, first 13 samples (commit 2a53f38); dev copies of sample 13's gain deck (operating
+   points, shunt continuation, 3 ms transients) and dev runs of the trim command, tt, on commits
+   2a53f38 and bf3ca76; gain, tt, 30 samples, and operating, tt, ss_cold and ff_hot, on bf3ca76.
+
 Startup operating point with the doubled trim step
    Seen: on commit e7185f5 the startup bench at tt stopped on its operating point ("timestep too
    small" in the transient fallback). The same deck's operating point converged with the holder,
