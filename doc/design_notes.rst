@@ -649,6 +649,9 @@ Gmin steps cut short on mismatch sample 13
       * - trim, tt, sample 20 (dev run of the command)
         - code 01001, untrimmed 4,786 e-, trimmed 4,306 e-, all 25 operating points by dynamic gmin
           stepping
+      * - trim, tt, sample 26 (dev run of the command)
+        - code 01110, untrimmed 4,508 e-, trimmed 4,375 e-, all 25 operating points by dynamic gmin
+          stepping
       * - operating, tt / ss_cold / ff_hot
         - every far point converged by dynamic gmin stepping at tt, ss_cold and ff_hot
           (op_failures 0 / 0 / 0 of 18). Near the baseline 6 / 12 / 0 of 18 still fail, close to the
