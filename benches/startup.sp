@@ -31,6 +31,8 @@ xsensor in 0 sensor
 xch vdd 0 in iref vref_csa vref_sh vthr rst t4 t3 t2 t1 t0 hit channel
 chit hit 0 10f
 .options method=gear reltol=1e-5
+* 200 Newton iterations a gmin or source step, as in the fixture
+.options itl2=200
 
 .control
 op
