@@ -658,7 +658,8 @@ Gmin steps cut short on mismatch sample 13
           counts on the pending list (channel-op-near-threshold), so the aid does not reach them
 
    Samples 14, 20 and 26 lost their points on commit e7185f5 with the offset pass's sizes, and those
-   sizes were not rerun with the fix. The startup deck has no fixture and keeps ngspice's 50 iterations.
+   sizes were not rerun with the fix. The startup deck, which has no fixture, took the same option
+   on commit 4f15496.
    Run: gain, tt, first 13 samples (commit 2a53f38); dev copies of sample 13's gain deck (operating
    points, shunt continuation, 3 ms transients) and dev runs of the trim command, tt, on commits
    2a53f38 and bf3ca76; gain, tt, 30 samples, and operating, tt, ss_cold and ff_hot, on bf3ca76.
@@ -710,9 +711,23 @@ The comparator's load moves the shaper's peaks
    - four such units: 0.803 %, taken. The fixed 20 fF outweighs the pair's swing, and full scale
      falls by 1.5 % (389.95 to 384.22 mV at ff_hot).
 
-   With the four units the bench gives FIGURES_HERE. Run: dev copies of the linearity bench at
-   three corners (commit 2a53f38, the circuits of run C10) with HIT recorded; the same at
-   ff_hot with the variants; linearity at every corner on commit bc51f6b; dev AC deck at tt.
+   With the four units run C11 gives INL 0.50 / 0.38 / 0.80 % (tt / ss_cold / ff_hot), the worst
+   at the 30,000 e- placement each time. The load moved other rows too (run C11 against run C7):
+
+   - the channel bench counts without error (1 error before), and the comparator's extra charge
+     on a shaped pulse falls to 213 / 228 / 259 e- (298 / 314 / 353 e-; the dev deck of the entry
+     below, on the netlists of commit 3006047);
+   - gain spread 0.52 % over 30 samples, against 0.78 % on commit bf3ca76, which fits each
+     sample's comparator offset moving the shaper's load less (not run apart);
+   - ENC 189.9 / 185.0 / 191.5 e- (193.7 / 189.5 / 193.4 e-);
+   - shaper margin 66.0 / 66.7 / 62.9 deg (60.2 / 60.9 / 57.6 deg), csa margin 78.3 / 79.9 /
+     77.0 deg (81.0 / 82.8 / 79.7 deg);
+   - recovery reading error 4.65 / 3.40 / 4.06 % (4.14 / 2.95 / 3.74 %), worse, on a row that
+     was already pending. The cause was not isolated.
+
+   Run: dev copies of the linearity bench at three corners (commit 2a53f38, the circuits of run
+   C10) with HIT recorded; the same at ff_hot with the variants; linearity at every corner on
+   commit bc51f6b; dev AC deck at tt; run C11.
 
 Extra charge on a shaped pulse, not taken
    Seen: the comparator fires later on a real pulse than its static trip point says. With VTHR

@@ -27,7 +27,7 @@ binary search sets the trim code. The channel is linear from the noise floor to 
 |---|---|---|---|
 | csa | `xschem/csa.sch` | VDD VSS IN OUT VREF_CSA RST VBP VCP VBN VCN VBK | NMOS-input folded cascode, Cf = 4 x 5 fF; Krummenacher pair on a 12 nA tail, injector gate held by a slow follower; RST shorts the follower |
 | shaper | `xschem/shaper.sch` | VDD VSS IN OUT VREF_SH RST VBP VCP VBN VCN | Cin = 6 x 5 fF into a folded-cascode OTA with degenerated fold sources and Cfsh = 4 x 5 fF, gain -1.5; an amplified, bounded-current baseline holder keeps OUT at VREF_SH, boosted while RST is high |
-| comparator | `xschem/comparator.sch` | VDD VSS IN VTHR TRIMP TRIMN HIT VBP VBN | continuous-time two-stage comparator with hysteresis; HIT is high while IN is below the trimmed threshold |
+| comparator | `xschem/comparator.sch` | VDD VSS IN VTHR TRIMP TRIMN HIT VBP VBN | continuous-time two-stage comparator with hysteresis and a fixed 20 fF of MIM at IN, so that its state moves the shaper's load little; HIT is high while IN is below the trimmed threshold |
 | trimdac | `xschem/trimdac.sch` | VDD VSS T4 T3 T2 T1 T0 VBD IOUTP IOUTN | 5-bit binary current DAC into the comparator; code 10000 is about zero shift |
 | bias | `xschem/bias.sch` | VDD VSS IREF VBP VCP VBN VCN VBK VBD | cascode bias bus from a 1 uA bench current sunk at IREF |
 | channel | `spice/channel.spice` | VDD VSS IN IREF VREF_CSA VREF_SH VTHR RST T4 T3 T2 T1 T0 HIT | the bias cell, kit buffers on RST, T4..T0 and HIT, and the front end below the bias bus (`frontend`: csa, shaper, comparator, DAC and wire loads) |
@@ -41,71 +41,67 @@ injector move pA and the pulses fC.
 
 ## Results
 
-The figures below come from run C7, the clean-clone CI run (`bash .ci/run`) on commit cb855bb,
+The figures below come from run C11, the clean-clone CI run (`bash .ci/run`) on commit 3006047,
 configuration `goukev`, with the csa and shaper on their C-only extracted layouts and the
 comparator, trim DAC and bias on their schematics, at the corner and with the bench named in each
-row. The schematic column repeats run C3 (commit 56e7289, every block on its schematic). Commits
-after cb855bb change the order in which the sign-off starts its benches, the planted fault, the
-documents and comments in the linearity and gain decks, not the circuits. The sign-off is not
-passed: everything that fails is on the pending list (`signoff/pending`). The design notes name the
-dev runs behind every cause.
+row. The schematic column repeats run C3 (commit 56e7289, an earlier design with every block on its
+schematic). The sign-off is not passed: everything that fails is on the pending list
+(`signoff/pending`). The design notes name the dev runs behind every cause.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Schematic, run C3 (tt / ss_cold / ff_hot) | Status |
 |---|---|---|---|---|---|---|
-| channel (`channel`): trim and count errors under noise, two seeds | 0 | 1 | | | 1 (run C4) | pending |
+| channel (`channel`): trim and count errors under noise, two seeds | 0 | 0 | | | 1 (run C4) | met |
 | count (`count`): wrong counts, pulses 15 % either side of 4,000 and 30,000 e- | 0 | 0 | 0 | 0 | 0 / 0 / 0 | met |
-| inl (`linearity`), VTHR 5 mV under the baseline, HIT held high after the first pulse | <= 1 % | 0.10 % | 0.04 % | 0.35 % | 0.14 / 0.08 / 0.64 % | met |
-| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 193.7 e- | 189.5 e- | 193.4 e- | 189 / 187 / 184 e- | pending |
-| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | about 0.79 % over 29 samples, sample 13 stops | | | 0.60 % over 29 | pending |
-| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 32.6 e- over 20 samples, 7 out of range, 3 stop | | | 26.0 e- over 21 | pending |
-| thr_dispersion_untrimmed (`trim`), reported | | 734 e- over 30 samples | | | 703 e- over 28 | stretch |
-| leakage_shift (`leakage`), 0 to 2 nA, threshold near 4,000 e- | <= 200 e- | 0 to 3.9 e- over the three corners | | | 3.9 / 7.8 / 0 e- | met |
-| recovery_residual (`recovery`) | <= 1 % | 0.27 % | 0.21 % | 0.26 % | 0.25 / 0.19 / 0.22 % | met |
-| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 4.14 % | 2.95 % | 3.74 % | 3.36 / 2.31 / 2.96 % | pending |
+| inl (`linearity`), worst of three VTHR placements | <= 1 % | 0.50 % | 0.38 % | 0.80 % | 0.14 / 0.08 / 0.64 %, one placement | met |
+| enc (`noise`), 1 nA, from 1 Hz | <= 140 e- | 189.9 e- | 185.0 e- | 191.5 e- | 189 / 187 / 184 e- | pending |
+| gain_spread (`gain`), 30 samples at tt | <= 1.0 % | 0.52 % | | | 0.60 % over 29 | met |
+| thr_dispersion (`trim`), 30 samples at tt | <= 60 e- | 30.6 e- over 21 samples, 9 out of range | | | 26.0 e- over 21 | pending |
+| thr_dispersion_untrimmed (`trim`), reported | | 737 e- | | | 703 e- over 28 | stretch |
+| leakage_shift (`leakage`), 0 to 2 nA, threshold near 4,000 e- | <= 200 e- | 3.9 e- | 0 e- | 0 e- | 3.9 / 7.8 / 0 e- | met |
+| recovery_residual (`recovery`) | <= 1 % | 0.28 % | 0.22 % | 0.26 % | 0.25 / 0.19 / 0.22 % | met |
+| recovery_reading (`recovery`), 0 and 2 nA | <= 2 % | 4.65 % | 3.40 % | 4.06 % | 3.36 / 2.31 / 2.96 % | pending |
 | power (`power`), 1.2 V, 27 C | <= 50 uW | 34.6 uW | | | 34.6 uW | met |
-| csa_pm (`stability_csa`), two-port method | >= 50 deg | 81.0 | 82.8 | 79.7 | 80.2 / 82.6 / 78.9 | met |
-| csa second figures: Tian probe / step | | 81.2 / >= 76.3 | 82.9 / >= 76.3 | 79.8 / >= 76.3 | | agree within 0.2 deg |
-| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 60.2 | 60.9 | 57.6 | 57.2 / 58.3 / 54.6 | met |
-| shaper second figures: step / VREF_SH injection | | 59.2 / 65.3 | 59.9 / 65.6 | 56.1 / 63.6 | | step within 1.5 deg |
+| csa_pm (`stability_csa`), two-port method | >= 50 deg | 78.3 | 79.9 | 77.0 | 80.2 / 82.6 / 78.9 | met |
+| csa second figures: Tian probe / step | | 78.5 / >= 76.3 | 80.1 / >= 76.3 | 77.2 / >= 76.3 | | agree within 0.2 deg |
+| shaper_pm (`stability_shaper`), Tian probe | >= 50 deg | 66.0 | 66.7 | 62.9 | 57.2 / 58.3 / 54.6 | met |
+| shaper second figures: step / VREF_SH injection | | 67.4 / 71.6 | 67.6 / 71.9 | 62.7 / 69.2 | | step within 1.4 deg |
 | startup (`startup`), VDD, IREF and references ramp in 10 us, RST high from power-up until 50 us | <= 2,000 us | 327 us | 963 us | 96 us | 239 / 752 / 93 us | met |
 | model, logic and flow rows | | | | | | not built, pending |
 
-Three rows hold only under their bench's conditions. The linearity bench places VTHR inside the
-comparator's hysteresis. In a dev copy at tt on the extracted cores (commit b347048, design notes)
-HIT rose on the first pulse and stayed high through the other 19 peaks, so the comparator did not
-switch while a peak formed. With VTHR 0.296 V under the baseline (a threshold near 30,000 e-) it
-switched on the largest pulse, and the INL was 0.62 % against 0.10 %. That
-placement is not run in CI (pending, threshold-30ke), nor is the leakage shift at a threshold above
-4,000 e-. The startup figures hold for the bench's power-up sequence, with RST held high from
-power-up, and other sequences are not measured.
+The linearity bench runs its 20 charges three times: with VTHR 5 mV under the baseline (HIT rises
+on the first pulse and stays high), and with VTHR at the 4,000 and the 30,000 e- peak levels of the
+count bench, where HIT switches on every pulse above the threshold. The row reads the worst, which
+is the 30,000 e- placement at every corner. The placement matters because the comparator's input
+capacitance follows IN - VTHR from 12 to 24 fF and the shaper's peak follows its load. Before the
+comparator took a fixed 20 fF of MIM at its input, the 30,000 e- placement gave 1.02 % at ff_hot
+(design notes). The leakage shift is measured with the threshold near 4,000 e- only, and the
+trimmed threshold at 4,000 e- only (pending, threshold-30ke). The startup figures hold for the
+bench's power-up sequence, with RST held high from power-up, and other sequences are not measured.
 
-The gain spread is computed here from run C7's 29 sample logs; the sign-off gives no figure while
-one sample stops. The noise bench splits the ENC with diagnostic copies of the channel, each run
-alone: at tt the csa gives 149.7 e-, the shaper with the comparator as its load 91.7 e-, the bias
-lines 72.5 e- and the leakage 37.7 e-. Extraction raised the ENC by about 5 e- and the recovery
-reading error by about 0.8 %, and lowered the gain by about 9 % (the csa's MIM fringe on Cf). The
-ENC, recovery and threshold rows stay pending after three recorded attempts each (design notes),
-and the design notes give the analysis that puts the ENC out of reach with this csa. Both noise
-seeds of the channel bench trim to code 16; the first misses the 4,600 e- pulse, 15 % above the
-4,000 e- threshold, because the comparator fires about 370 e- above the level VTHR is set to and
-the noise at its input is about 160 e- rms. The trimmed thresholds sit near 4,370 e- for the same
-reason. The planted layout fault (`tests/faults/csa_cf_via.patch`, a missing via in the Cf array)
-is caught by LVS; the planted circuit slip (`tests/faults/shaper_tail_width.patch`, the shaper's
-tail entered with one finger's width) is caught by LVS against the drawn shaper (design notes).
-Run C7 ended SIGNOFF FAIL on two items mended after it: the channel row, which had been taken off
-the pending list after two runs without error (runs L2 and L3 in the design notes), and the
-planted tail slip, which on the drawn shaper no longer reached the inl row. It took 38.7 minutes,
-over the 30 minutes aimed at, because the channel bench started only after the trim bench's
-samples. Run C8, the clean-clone CI run on commit fac0868 (the two items mended, the channel and
-trim benches moved first in the configuration), ended SIGNOFF OPEN on goukev, csa and shaper with
-77 tests passed and the same figures as run C7. It took 35.6 minutes (2,019 s of goukev's
-sign-off): the channel bench again started only after the trim bench's samples, so the order in
-the configuration does not set the order of the runs, and CI stays over its aim (pending). Run C9,
-the clean-clone CI run on commit b347048 (documents and deck comments only), printed the same
-figures and took about 44 minutes (2,659 s of goukev's sign-off).
+The noise bench splits the ENC with diagnostic copies of the channel, each run alone: at tt in run
+C7 the csa gave 149.7 e-, the shaper with the comparator as its load 91.7 e-, the bias lines 72.5 e-
+and the leakage 37.7 e-. The ENC, recovery and threshold rows stay pending after three recorded
+attempts each (design notes), and the design notes give the analysis that puts the ENC out of reach
+with this csa. The fixed load at the comparator lowered the ENC by 2 to 5 e- and raised the
+recovery reading error by 0.3 to 0.5 %. Of the 30 trim samples, 7 end at code 11111 and 2 at 00000,
+so the threshold dispersion has no figure: the search parks at 11111 and HIT falls only a
+hysteresis below its rising trip point, which leaves about 4 mV of range above the nominal code.
+The 21 samples that trimmed sit at 4,250 e- on average, because the comparator fires later on a
+shaped pulse than at its static trip point (213 e- later at tt without mismatch, by a dev deck on
+commit 3006047). Both seeds of the channel bench trim and count without
+error. The planted layout fault (`tests/faults/csa_cf_via.patch`, a missing via in the Cf array) is
+caught by LVS; the planted circuit slip (`tests/faults/shaper_tail_width.patch`, the shaper's tail
+entered with one finger's width) is caught by LVS against the drawn shaper (design notes).
 
-Sweeps outside CI: `make crossed` runs each block's shortest bench once at the crossed corners
-(`crossed/crossed.toml`); its results (run X1, before the cores were drawn) are in the design notes.
+Run C11 ended SIGNOFF FAIL on goukev for one item, the pending row of the channel, under which
+nothing failed any more; the row is gone from the pending list. The shaper's own configuration did
+not run in C11, because `make check` stops at the first configuration that fails. C11 took 56.5
+minutes, 3,285 s of them goukev's sign-off, over the 30 minutes aimed at (pending, ci-time): the
+channel bench starts only after the trim bench's 30 samples.
+
+Sweeps outside CI: `make crossed` runs each block's shortest bench once at 11 crossed corners
+(`crossed/crossed.toml`), with the csa and shaper extracted, and the trim DAC has a short bench of
+its own there (`benches/trimdac.sp`). Run X4 on commit 3006047 is in the design notes.
 
 ## Layout
 
