@@ -505,7 +505,8 @@ Trim step and systematic trip
    Seen: the trim step is 0.59 to 0.97 mV over the corners and VTHR (0.72 mV +-20 % wanted), and
    code 10000 trips 1.0 to 2.4 mV above VTHR. Cause: gm1 in weak inversion follows temperature,
    the tail current grows about 20 % with its V_DS from VTHR 0.32 to 0.75 V, and M15 trips
-   before OUT2 reaches the mirror's balance. DAC units are 0.3u/102u (5.7 nA each at tt by the trim DAC bench on commit 98d7125).
+   before OUT2 reaches the mirror's balance. DAC units are 0.3u/102u (5.7 nA each at tt by the
+   trim DAC bench on commit 98d7125).
    Fix: open. Run: dev trim-step decks, three corners.
 
 Resistor loads and a series hysteresis source
@@ -832,8 +833,8 @@ ranges (``crossed/crossed.toml``), with the csa and shaper on their extracted la
 sign-off's tolerances: the csa and shaper stability benches, the count bench for the comparator in
 the whole channel, the trim DAC bench and the power bench for the bias. The crossings are slow and
 fast process at the other ends of supply and temperature, the cross processes sf and fs at 1.2 V,
-27 C and at both ends, and passives against transistors. Run X3 (commit 2eed7a5) gave SIGNOFF PASS
-over the 11 corners in 18 minutes, on 8 cores shared with other runs:
+27 C and at both ends, and passives against transistors. Run X4 (commit 3006047, the circuits of
+run C11 with the comparator's fixed load) gave SIGNOFF PASS over the 11 corners in 14 minutes:
 
 .. list-table::
    :header-rows: 1
@@ -845,81 +846,85 @@ over the 11 corners in 18 minutes, on 8 cores shared with other runs:
      - trim DAC non-monotonic steps / DNL (LSB)
      - idle power (uW)
    * - ss_hot_low (ss, 1.08 V, 70 C, passives wcs)
-     - 80.7
-     - 64.0
+     - 78.2
+     - 69.4
      - 0
      - 0 / 0.047
      - 28.1
    * - ff_hot_low (ff, 1.08 V, 70 C, passives bcs)
-     - 80.2
-     - 60.7
+     - 78.0
+     - 65.5
      - 0
      - 0 / 0.039
      - 33.1
    * - ff_cold_high (ff, 1.32 V, 0 C, passives bcs)
-     - 80.4
-     - 57.9
+     - 77.8
+     - 63.8
      - 0
      - 0 / 0.034
      - 42.5
    * - sf (sf, 1.2 V, 27 C)
-     - 81.9
-     - 60.5
+     - 79.3
+     - 66.3
      - 0
      - 0 / 0.042
      - 33.1
    * - fs (fs, 1.2 V, 27 C)
-     - 79.6
-     - 59.7
+     - 76.8
+     - 65.5
      - 0
      - 0 / 0.034
      - 36.0
    * - sf_cold_low (sf, 1.08 V, 0 C)
-     - 82.9
-     - 60.3
+     - 80.4
+     - 66.1
      - 0
      - 0 / 0.047
      - 28.2
    * - fs_cold_low (fs, 1.08 V, 0 C)
-     - 80.6
-     - 60.1
+     - 77.9
+     - 65.8
      - 0
      - 0 / 0.037
      - 30.8
    * - sf_hot_high (sf, 1.32 V, 70 C)
-     - 80.8
-     - 60.0
+     - 78.1
+     - 65.7
      - 0
      - 0 / 0.038
      - 38.6
    * - fs_hot_high (fs, 1.32 V, 70 C)
-     - 78.2
-     - 58.9
+     - 75.5
+     - 64.5
      - 0
      - 0 / 0.031
      - 41.6
    * - ss_passives_fast (ss, 1.08 V, 0 C, passives bcs)
-     - 84.7
-     - 60.1
+     - 84.1
+     - 66.1
      - 0
      - 0 / 0.047
      - 26.2
    * - ff_passives_slow (ff, 1.32 V, 70 C, passives wcs)
-     - 75.3
-     - 57.3
+     - 73.7
+     - 62.6
      - 0
      - 0 / 0.033
      - 43.9
 
-Nothing failed. The lowest margins are at ff, 1.32 V, 70 C with slow passives (csa 75.3 deg, shaper
-57.3 deg), and the idle power there is 43.9 uW, which the power row does not bound (it holds at
-1.2 V, 27 C). Run X2 (commit 2a53f38, the first seven corners) gave the same figures. Run X1, on
-commit 7200a38 (the design of run C3, every block on its schematic, ngspice's default tolerances),
-had nothing failing either.
+Nothing failed. The lowest margins are at ff, 1.32 V, 70 C with slow passives (csa 73.7 deg, shaper
+62.6 deg), and the idle power there is 43.9 uW, which the power row does not bound (it holds at
+1.2 V, 27 C). Run X3 (commit 2eed7a5, before the comparator's fixed load) also passed, with shaper
+margins 4.8 to 5.9 deg lower (57.3 deg at the same worst corner) and csa margins 1.6 to 2.8 deg
+higher.
+Run X2 (commit 2a53f38, the first seven corners) gave X3's figures there. Run X1, on commit 7200a38
+(the design of run C3, every block on its schematic, ngspice's default tolerances), had nothing
+failing either.
 
 The crossed corners carry no linearity, noise, recovery or trim bench. The locked corners already
-miss rows there (pending list), and the inl row misses at ff_hot itself once the comparator
-switches (above, "The comparator's load moves the shaper's peaks").
+miss rows there (pending list). The inl row missed at ff_hot itself with VTHR at a high threshold
+until the comparator took its fixed load (above, "The comparator's load moves the shaper's
+peaks"), and it is not run at these corners.
 
 The trim DAC has a short bench of its own, ``benches/trimdac.sp``. It places the bias cell (fed
 with 1 uA sunk at IREF), the trim DAC and the comparator alone, with IOUTP into TRIMP and IOUTN into

@@ -178,4 +178,4 @@ C {lab_pin.sym} 720 1270 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1080 1240 0 0 {name=CL4 model=cap_cmim w=1.826e-6 l=1.826e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1210 0 1 {name=l107 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1080 1270 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {fixed load at IN, four 5 fF units as separate instances: the input pair alone gives 12 to 24 fF that follows IN - VTHR, and the shaper's peak follows its load, so the INL moved with VTHR (1.03 % at ff_hot with VTHR at the 30,000 e- level, 0.80 % with this load)} 1440 1200 0 0 0.2 0.2 {}
+T {fixed load at IN, four 5 fF units as separate instances: the input pair alone gives 12 to 24 fF that follows IN - VTHR, and the shaper's peak follows its load, so the INL moved with VTHR (linearity bench at ff_hot with VTHR at the 30,000 e- level: 1.02 % without this load, 0.80 % with it)} 1440 1200 0 0 0.2 0.2 {}

@@ -101,7 +101,8 @@ channel bench starts only after the trim bench's 30 samples.
 
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at 11 crossed corners
 (`crossed/crossed.toml`), with the csa and shaper extracted, and the trim DAC has a short bench of
-its own there (`benches/trimdac.sp`). Run X4 on commit 3006047 is in the design notes.
+its own there (`benches/trimdac.sp`). Run X4 on commit 3006047 passed at every one of them (design
+notes).
 
 ## Layout
 
