@@ -6,7 +6,7 @@ goukev gain: slope of the shaper peak from 5,000 to 30,000 e-, for the gain spre
 .options method=gear reltol=1e-5
 
 .control
-* VTHR 5 mV under the baseline, placed as in the linearity deck
+* VTHR 5 mV under the baseline, as in the linearity deck's first train
 op
 let near = v(xch.sh_out) - 5e-3
 alterparam vthr = $&near

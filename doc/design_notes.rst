@@ -3,7 +3,8 @@ Design notes
 
 Each design failure met while building the channel: what was seen, its cause, the fix, and the run
 that showed it. Runs named "dev" are hand decks outside the repository; runs named after a bench are
-``signoff sim signoff/goukev.toml BENCH --corner CORNER`` on the schematic.
+``signoff sim signoff/goukev.toml BENCH --corner CORNER`` on that configuration's netlists, which
+take the csa and shaper extracted once each was drawn (both since run C7).
 
 Kit and tools
 -------------
