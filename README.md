@@ -82,13 +82,13 @@ The noise bench splits the ENC with diagnostic copies of the channel, each run a
 C7 the csa gave 149.7 e-, the shaper with the comparator as its load 91.7 e-, the bias lines 72.5 e-
 and the leakage 37.7 e-. The ENC, recovery and threshold rows stay pending after three recorded
 attempts each (design notes), and the design notes give the analysis that puts the ENC out of reach
-with this csa. The fixed load at the comparator lowered the ENC by 2 to 5 e- and raised the
-recovery reading error by 0.3 to 0.5 %. Of the 30 trim samples, 7 end at code 11111 and 2 at 00000,
-so the threshold dispersion has no figure: the search parks at 11111 and HIT falls only a
-hysteresis below its rising trip point, which leaves about 4 mV of range above the nominal code.
-The 21 samples that trimmed sit at 4,250 e- on average, because the comparator fires later on a
-shaped pulse than at its static trip point (213 e- later at tt without mismatch, by a dev deck on
-commit 3006047). Both seeds of the channel bench trim and count without
+with this csa. The fixed load at the comparator lowered the ENC by 2 to 5 e- and raised the recovery
+reading error by 0.3 to 0.5 %. Of the 30 trim samples, 7 end at code 11111 and 2 at 00000, so the
+threshold dispersion has no figure. The search parks at 11111 and HIT falls only a hysteresis below
+its rising trip point, which leaves about 4 mV of range above the nominal code. The two samples at
+00000 were not looked into. The 21 samples that trimmed sit at 4,250 e- on average, because the
+comparator fires later on a shaped pulse than at its static trip point (213 e- later at tt without
+mismatch, by a dev deck on commit 3006047). Both seeds of the channel bench trim and count without
 error. The planted layout fault (`tests/faults/csa_cf_via.patch`, a missing via in the Cf array) is
 caught by LVS; the planted circuit slip (`tests/faults/shaper_tail_width.patch`, the shaper's tail
 entered with one finger's width) is caught by LVS against the drawn shaper (design notes).
