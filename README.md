@@ -94,10 +94,13 @@ caught by LVS; the planted circuit slip (`tests/faults/shaper_tail_width.patch`,
 entered with one finger's width) is caught by LVS against the drawn shaper (design notes).
 
 Run C11 ended SIGNOFF FAIL on goukev for one item, the pending row of the channel, under which
-nothing failed any more; the row is gone from the pending list. The shaper's own configuration did
-not run in C11, because `make check` stops at the first configuration that fails. C11 took 56.5
-minutes, 3,285 s of them goukev's sign-off, over the 30 minutes aimed at (pending, ci-time): the
-channel bench starts only after the trim bench's 30 samples.
+nothing failed any more, and the row is gone from the pending list. The shaper's own configuration
+did not run in C11, because `make check` stops at the first configuration that fails. Run C12, the
+clean-clone CI run on commit 3911163 (documents and a deck comment after C11), ended SIGNOFF OPEN on
+goukev, csa and shaper with 117 tests passed and the same goukev figures, and the shaper's own
+margin was 63.2 to 67.0 deg. C12 took 59.5 minutes, 3,356 s of them goukev's sign-off, over the 30
+minutes aimed at (pending, ci-time), because the channel bench starts only after the trim bench's 30
+samples.
 
 Sweeps outside CI: `make crossed` runs each block's shortest bench once at 11 crossed corners
 (`crossed/crossed.toml`), with the csa and shaper extracted, and the trim DAC has a short bench of
@@ -110,7 +113,7 @@ The csa and shaper cores are drawn by Magic scripts (`layout/csa.tcl`, `layout/s
 place the kit's own device and MIM generators and paint their wires and vias; `layout/fixup.py`
 adds the two layers that Magic leaves out of rhigh resistors. Both are first cuts, a row of devices
 under routing channels with the MIM arrays beside them, clean in the kit's KLayout DRC deck and
-matched by netgen (runs C7 and C8, `signoff run` of `signoff/csa.toml` and `signoff/shaper.toml`).
+matched by netgen (runs C7, C8 and C12, `signoff run` of `signoff/csa.toml` and `signoff/shaper.toml`).
 Every goukev row runs with both cores on their C-only extraction.
 
 | Core | Area | Matching | Sensitive nets |
@@ -129,7 +132,7 @@ estimates assumed; they are not compacted yet.
 ![shaper layout](doc/shaper_layout.png)
 
 `signoff run signoff/csa.toml` and `signoff/shaper.toml` check DRC, LVS and extraction and the
-cell's loop margin on its extracted layout. Both end SIGNOFF OPEN in run C8 on their row alone: the
+cell's loop margin on its extracted layout. Both end SIGNOFF OPEN in runs C8 and C12 on their row alone: the
 margin is met at every corner, but the bench runs the cell inside the channel, and the sign-off
 holds a drawn block's row open while the other blocks in its bench are schematics (both rows are
 on the pending list).
