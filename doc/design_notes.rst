@@ -695,7 +695,7 @@ The comparator's load moves the shaper's peaks
    are 2.5 to 2.9 % higher than with VTHR 5 mV under the baseline, and the 36,000 e- peak 0.3 %.
    Cause: the comparator's input capacitance follows IN - VTHR. It is 12.0 fF with IN 0.3 V above
    VTHR, 17.4 fF at VTHR, 24.2 fF at 50 mV below and 14.8 fF at 0.3 V below (dev AC deck at 1 MHz,
-   tt, the comparator with the bias cell and the DAC at code 10000). The shaper's single-stage OTA
+   tt, the comparator with the bias cell and the DAC at code 10000, commit 2a53f38). The shaper's single-stage OTA
    drives it beside about 27 fF of its own wiring, and its peak follows the load. With VTHR at the
    30,000 e- level every pulse peaks while IN is above VTHR, where the load is lightest, and the
    lighter load raises the small peaks more than the large ones, which bends the line. In the
@@ -712,6 +712,10 @@ The comparator's load moves the shaper's peaks
    - two 5 fF MIM units from IN to VSS in the comparator: 0.908 %;
    - four such units: 0.803 %, taken. The fixed 20 fF outweighs the pair's swing, and full scale
      falls by 1.5 % (389.95 to 384.22 mV at ff_hot).
+
+   The fixed load narrows the swing of the shaper's load. It does not remove the cause, the
+   shaper's peak following its load, which a faster shaper OTA would address (the drawn shaper,
+   not changed).
 
    With the four units run C11 gives INL 0.50 / 0.38 / 0.80 % (tt / ss_cold / ff_hot), the worst
    at the 30,000 e- placement each time. The load moved other rows too (run C11 against run C7):

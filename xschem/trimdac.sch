@@ -14,8 +14,8 @@ C {ipin.sym} -400 -480 0 0 {name=p7 lab=T0}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=VBD}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=IOUTP}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=IOUTN}
-T {5-bit binary trim DAC: 32 NMOS units of about 6 nA from VBD (4.6 to 7.3 nA over the corners), steered by bit to IOUTP or IOUTN.} -400 -800 0 0 0.3 0.3 {}
-T {IOUTP - IOUTN = (2 code - 32) units, I_LSB = 2 units per code step into the preamp loads, 11.4 nA at tt by the trim DAC bench; 0.18 uA in all.} -400 -770 0 0 0.3 0.3 {}
+T {5-bit binary trim DAC: 32 NMOS units of about 6 nA from VBD (4.6 to 7.3 nA over the crossed and locked corners, trim DAC bench, commit 98d7125), steered by bit to IOUTP or IOUTN.} -400 -800 0 0 0.3 0.3 {}
+T {IOUTP - IOUTN = (2 code - 32) units, I_LSB = 2 units per code step into the preamp loads, 11.4 nA at tt; 0.18 uA in all (trim DAC bench, commit 98d7125).} -400 -770 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MI4P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {T4 inverter, no static current} 60 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VDD}
