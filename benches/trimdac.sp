@@ -1,4 +1,4 @@
-goukev trimdac: IOUTP and IOUTN of the trim DAC at all 32 codes, into the comparator's preamp loads
+goukev trimdac: IOUTP and IOUTN of the trim DAC at all 32 codes into the comparator's preamp loads, for the crossed corners' trim DAC rows
 * The comparator is held with HIT low, IN at the shaper baseline and VTHR 50 mV under it, beyond the
 * trim range and the hysteresis. HIT low is the state the channel rests in, and the hysteresis source
 * then feeds TRIMN from VDD, so the DAC's outputs see the preamp alone.
